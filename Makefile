@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, benches and tests of the vernier front end
+# ------------------------------------------------------------------------------
+SHELL    := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+SIGNOFF  ?= signoff
+CONFIG   := signoff/vernier.toml
+PYTHON   ?= python3
+CELLS    := $(wildcard cells/*.spice)
+TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
+BENCHES  := threshold span clkq walk speed levels whole
+
+.PHONY: all logic demo test pytest logic-test signoff pending $(BENCHES)
+
+all: logic build/benches/vce.inc
+
+logic:
+	$(MAKE) -C logic all power
+
+build/benches/vce.inc: benches/hbt_nodes.py benches/hierarchy.py $(CELLS)
+	mkdir -p $(@D)
+	$(PYTHON) benches/hbt_nodes.py $@ "$(TOP_LINE)" $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Whole circuit at tt, 200 ps
+# ------------------------------------------------------------------------------
+demo: all
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200
+
+# ------------------------------------------------------------------------------
+# One bench at the typical corner
+# ------------------------------------------------------------------------------
+$(BENCHES): all
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: pytest logic-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic-test:
+	$(MAKE) -C logic test
+
+signoff: all
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'

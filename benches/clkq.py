@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# clkq.py    Clock-to-Q of the detector latch after a change
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from detector_bench import LATCH, PS, READ_DELAY, figure, main  # noqa: E402
+from measure import MeasureError, clock_to_q, worst  # noqa: E402
+
+# skews about the threshold (ps): two earlier decisions, then the changed one
+CASES = {
+    "rise_far":  (-30.0, -30.0, +1.0),
+    "fall_far":  (+30.0, +30.0, -1.0),
+    "rise_near": (-9.9,  -9.9,  +1.0),
+    "fall_near": (+9.9,  +9.9,  -1.0),
+}
+
+
+def delay(bench, threshold, label, offsets):
+    run = bench.run([threshold + offset * PS for offset in offsets], label=label)
+    expected = [int(offset > 0) for offset in offsets]
+    decided = [run.decision(cycle) for cycle in range(len(offsets))]
+    if decided != expected:
+        raise MeasureError(f"case {label} decided {decided}, not {expected}")
+    return clock_to_q(run.time, run.waves["v(b)"], *(run.waves[name] for name in LATCH),
+                      bench.level, run.strobes[-1], READ_DELAY)
+
+
+def measure(bench):
+    threshold = bench.threshold().search.estimate
+    delays = {}
+    for label, offsets in CASES.items():
+        delays[label] = delay(bench, threshold, label, offsets)
+        figure(f"clock_to_q_{label}_ps", delays[label] / PS, 2)
+    figure("clock_to_q_ps", worst(delays)[1] / PS, 2)
+
+
+if __name__ == "__main__":
+    main("clkq", measure)

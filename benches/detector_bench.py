@@ -1,0 +1,309 @@
+# ------------------------------------------------------------------------------
+# detector_bench.py    Deck, vernier sequence and decision of the detector
+# ------------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from measure import (MeasureError, crossings, load_wrdata, nearest_crossing,  # noqa: E402
+                     run_ngspice, search_threshold, settled_swing, value_at)
+
+PS = 1e-12
+PERIOD = 1e-9
+EDGE = 100 * PS
+STEP = 9.9 * PS
+SWING = 0.4
+READ_DELAY = 400 * PS
+FULL_SWING = 0.9
+MAX_STEP = 1 * PS
+
+# first A edge, tail after the last strobe
+LEAD = 60 * PS
+TAIL = 450 * PS
+
+# hold window of an earlier cycle, used for its settled swing
+HOLD_MARGIN = 100 * PS
+
+# default threshold search, 32 ps / 2**9 = 0.0625 ps
+BRACKET = (-16 * PS, 16 * PS)
+STEPS = 9
+
+CELLS = ("bias", "lvc", "gain1", "gain2", "strobe", "latch", "cml2cmos")
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# slave outputs, strobe pulse and gain2 outputs are ports inside the detector,
+# so ngspice names them after the detector's nets
+PADS = ("v(a)", "v(b)")
+LATCH = ("v(xdet.qp)", "v(xdet.qn)")
+PULSE = ("v(xdet.stp)", "v(xdet.stn)")
+GAIN = ("v(xdet.g2p)", "v(xdet.g2n)")
+
+
+def vernier(skew):
+    """Skews of the three strobed cycles that end with a decision at skew."""
+    return (skew + 2 * STEP, skew + STEP, skew)
+
+
+# ------------------------------------------------------------------------------
+# Pad waveforms
+# ------------------------------------------------------------------------------
+
+def clock(edges, period, swing):
+    """PWL points of a 50 % duty clock whose rising 50 % crossings are edges."""
+    def volts(sign):
+        return f"{{vdd-0.5{sign}{swing / 2:.6g}}}"
+
+    low, high = volts("-"), volts("+")
+    points = [(0.0, low)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, low), (edge + EDGE / 2, high),
+                   (edge + period / 2 - EDGE / 2, high), (edge + period / 2 + EDGE / 2, low)]
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+# ------------------------------------------------------------------------------
+# One transient run
+# ------------------------------------------------------------------------------
+
+class Run:
+    """Waveforms of one run, with its strobing edges found at the pins."""
+
+    def __init__(self, time, waves, skews, edges_a, edges_b, period, level):
+        self.time = time
+        self.waves = waves
+        self.skews = skews
+        self.period = period
+        self.difference = waves[LATCH[0]] - waves[LATCH[1]]
+
+        self.edges_a = [nearest_crossing(time, waves["v(a)"], level, edge, "rising", name="pad A")
+                        for edge in edges_a]
+        self.strobes = [nearest_crossing(time, waves["v(b)"], level, edge, "rising", name="pad B")
+                        for edge in edges_b]
+        self.pin_skews = [b - a for a, b in zip(self.edges_a, self.strobes)]
+
+    @property
+    def pin_offset(self):
+        """Skew at the pins minus skew at the sources, last cycle."""
+        return self.pin_skews[-1] - self.skews[-1]
+
+    def read(self, cycle=-1):
+        return value_at(self.time, self.difference, self.strobes[cycle] + READ_DELAY, "QP-QN")
+
+    def decision(self, cycle=-1):
+        return int(self.read(cycle) > 0.0)
+
+    def pulse(self, cycle=-1):
+        """Rising and falling zero crossings of STP-STN after a strobing edge."""
+        if PULSE[0] not in self.waves:
+            raise MeasureError("the strobe pulse was not saved in this run")
+        pulse = self.waves[PULSE[0]] - self.waves[PULSE[1]]
+        start = self.strobes[cycle]
+        rise = crossings(self.time, pulse, 0.0, "rising", (start, start + self.period / 2),
+                         name="STP-STN")[0]
+        fall = crossings(self.time, pulse, 0.0, "falling", (rise, rise + self.period),
+                         name="STP-STN")[0]
+        return rise, fall
+
+    def hold_swing(self, cycle):
+        """Settled |QP-QN| of a cycle before the last, from its pulse end to the next edge."""
+        window = (self.pulse(cycle)[1] + HOLD_MARGIN, self.strobes[cycle + 1])
+        if window[1] <= window[0]:
+            raise MeasureError(f"cycle {cycle + 1} has no hold window left after its pulse")
+        return settled_swing(self.time, *(self.waves[name] for name in LATCH), window)
+
+    def swing_ratio(self, cycle=-1):
+        """|QP-QN| at the read instant over the settled swing of the same sign.
+
+        The swing comes from the latest earlier cycle that decided the same
+        way, else from the latest earlier cycle.
+        """
+        cycle %= len(self.strobes)
+        if cycle == 0:
+            raise MeasureError("the first cycle has no earlier cycle to give its settled swing")
+        read = self.read(cycle)
+        earlier = list(range(cycle - 1, -1, -1))
+        alike = [index for index in earlier if self.decision(index) == int(read > 0.0)]
+        return abs(read) / self.hold_swing((alike or earlier)[0])
+
+    def gain_sample(self, cycle=-1):
+        """QP-QN of gain2 and of the pads at the rising strobe pulse."""
+        instant = self.pulse(cycle)[0]
+        pads = value_at(self.time, self.waves["v(a)"] - self.waves["v(b)"], instant, "A-B")
+        gain = value_at(self.time, self.waves[GAIN[0]] - self.waves[GAIN[1]], instant, "G2P-G2N")
+        return pads, gain
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+class Bench:
+    """One detector bench at one corner and sample, run from the signoff environment."""
+
+    def __init__(self, name):
+        self.name = name
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            self.seed = os.environ.get("SIGNOFF_SEED", "")
+            pdk = os.environ["PDK_ROOT"]
+        except KeyError as error:
+            raise MeasureError(f"environment variable {error.args[0]} is not set") from None
+        self.level = self.vdd - 0.5
+        self.stdcell = os.path.join(pdk, STDCELL)
+        self.runs = 0
+        self.journal = self.folder / f"{name}.journal"
+        self.journal.write_text(f"{name} at {self.corner} seed {self.seed or '-'}\n")
+        self.check_netlist()
+
+    def check_netlist(self):
+        try:
+            text = Path(self.netlist).read_text()
+        except OSError as error:
+            raise MeasureError(f"{self.netlist}: {error.strerror}") from None
+        found = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+        missing = [cell for cell in CELLS if cell not in found]
+        if missing:
+            raise MeasureError(f"{self.netlist} lacks the cells {', '.join(missing)}")
+
+    def note(self, text):
+        with self.journal.open("a") as journal:
+            journal.write(text + "\n")
+
+    # deck
+
+    def circuit(self, title, source_a, source_b, noisy=True):
+        """Detector, bias and loads, with the two pad source lines given."""
+        option = "" if noisy else " noisy=0"
+        return f"""{title}
+.include {self.header}
+.include {self.netlist}
+.include {ROOT}/cells/detector.spice
+.include {self.stdcell}
+
+* supplies and bias
+vcc     vcc    0      {{vdd}}
+vddl    vddl   0      {{vddl}}
+vth     vth    0      {{vdd-0.5}}
+ibias   vcc    ib     100u
+xbias   ib     vbn    vr     vmid   vcc    0      bias
+
+* pads through 50 ohm
+{source_a}
+{source_b}
+rsa     sa     a      50{option}
+rsb     sb     b      50{option}
+
+* detector and its loads
+xdet    a      b      vth    q      vbn    vr     vmid   vcc    vddl   0      detector
+xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
+xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
+"""
+
+    def deck(self, title, skews, period, swing_a, swing_b, probes, stop):
+        start = LEAD + max(0.0, -min(skews))
+        edges_a = [start + index * period for index in range(len(skews))]
+        edges_b = [edge + skew for edge, skew in zip(edges_a, skews)]
+        source_a = f"va      sa     0      pwl({clock(edges_a, period, swing_a)})"
+        source_b = f"vb      sb     0      pwl({clock(edges_b, period, swing_b)})"
+        names = " ".join(probes)
+        end = float(f"{edges_b[-1] + stop:.6e}")
+        text = self.circuit(title, source_a, source_b) + f"""
+.option method=gear reltol=1e-4 num_threads=1
+.tran {MAX_STEP:.3g} {end:.6e} 0 {MAX_STEP:.3g}
+
+.control
+save {names}
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {{output}} {names}
+.endc
+.end
+"""
+        return text, edges_a, edges_b, end
+
+    def run(self, skews, period=PERIOD, swing_a=SWING, swing_b=SWING, probes=LATCH + PULSE,
+            stop=TAIL, label=""):
+        """Simulate clocks whose strobed cycles have the given skews (s)."""
+        self.runs += 1
+        name = f"run{self.runs:02d}"
+        output = f"{name}.txt"
+        probes = PADS + tuple(probe for probe in probes if probe not in PADS)
+        text, edges_a, edges_b, end = self.deck(f"{self.name} {name} {label}".strip(), skews,
+                                           period, swing_a, swing_b, probes, stop)
+        run_ngspice(text.replace("{output}", output), self.folder, name, outputs=[output])
+
+        path = self.folder / output
+        time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
+        path.unlink()
+        result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level)
+        self.note(f"{name}  {label:<24s}  skews "
+                  + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
+                  + f" ps  QP-QN {result.read():+.4f} V")
+        return result
+
+    # vernier decision and threshold
+
+    def threshold(self, low=BRACKET[0], high=BRACKET[1], steps=STEPS, label="threshold", **conditions):
+        """Threshold search with the vernier sequence; returns a Threshold."""
+        runs = {}
+
+        def decide(skew):
+            run = self.run(vernier(skew), label=f"{label} {skew / PS:+.4f} ps", **conditions)
+            runs[skew] = run
+            return run.decision()
+
+        search = search_threshold(decide, low, high, steps)
+        return Threshold(search, runs)
+
+
+class Threshold:
+    """Finished threshold search, with its runs keyed by source skew."""
+
+    def __init__(self, search, runs):
+        self.search = search
+        self.runs = runs
+        self.low = runs[search.low]
+        self.high = runs[search.high]
+
+    @property
+    def value(self):
+        """Threshold at the pins (s): the midpoint, moved by the measured pin offset."""
+        offset = 0.5 * (self.low.pin_offset + self.high.pin_offset)
+        return self.search.estimate + offset
+
+    @property
+    def resolution(self):
+        return self.search.width
+
+    def near(self, distance):
+        """Runs within distance (s) of the threshold, by source skew."""
+        return [run for skew, run in sorted(self.runs.items())
+                if abs(skew - self.search.estimate) <= distance]
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def main(name, measure):
+    """Run measure(bench) and turn every measurement fault into a non-zero exit."""
+    try:
+        measure(Bench(name))
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit("detector_bench.py is a module of the detector benches")

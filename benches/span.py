@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# span.py    Decision span, gain, strobe pulse and noise estimate
+# ------------------------------------------------------------------------------
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from detector_bench import (EDGE, FULL_SWING, GAIN, LATCH, PS, PULSE, SWING,  # noqa: E402
+                            figure, main, vernier)
+from measure import Bisection, MeasureError, run_ngspice  # noqa: E402
+
+# outward search for the 90 % points, 6.4 ps / 2**6 = 0.1 ps
+SIDE_REACH = 6.4 * PS
+SIDE_STEPS = 6
+
+# threshold runs that serve the gain, and the least pad difference between them
+GAIN_REACH = 0.6 * PS
+GAIN_SPREAD = 0.5e-3
+
+# noise band and the share of wrong decisions at the span's edges (5 %, one sided)
+NOISE_BAND = (1e6, 100e9)
+NOISE_POINTS = 20
+Z_WRONG = 1.645
+
+NOISE_CONTROL = f"""\
+.option sparse
+
+.control
+noise v(xdet.g2p,xdet.g2n) va dec {NOISE_POINTS} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}
+setplot noise1
+let noise_gain = onoise_spectrum[0] / inoise_spectrum[0]
+print noise_gain
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Span
+# ------------------------------------------------------------------------------
+
+def full(bench, skew):
+    run = bench.run(vernier(skew), label=f"span {skew / PS:+.4f} ps")
+    return int(run.swing_ratio() >= FULL_SWING)
+
+
+def edge(bench, end, run, sense):
+    """Skew of the 90 % point on one side; sense is +1 above the threshold.
+
+    Returns (skew, limited), limited when the bracket end is already at full
+    swing and the point is known only to lie inside the threshold bracket.
+    """
+    if run.swing_ratio() >= FULL_SWING:
+        return end, True
+
+    far = end + sense * SIDE_REACH
+    far_full = full(bench, far)
+    if not far_full:
+        raise MeasureError(f"swing stays below {FULL_SWING:.0%} at {far / PS:+.3f} ps, "
+                           f"{SIDE_REACH / PS:.1f} ps beyond the threshold bracket")
+    low, high = sorted((end, far))
+    search = Bisection(low, high, int(sense < 0), int(sense > 0), SIDE_STEPS)
+    while not search.finished:
+        skew = search.propose()
+        search.record(skew, full(bench, skew))
+    return search.estimate, False
+
+
+# ------------------------------------------------------------------------------
+# Gain at the decision instant
+# ------------------------------------------------------------------------------
+
+def gain(threshold):
+    """Slope of gain2's output against the pad difference, both at the rising strobe pulse."""
+    samples = np.array([run.gain_sample() for run in threshold.near(GAIN_REACH)])
+    if len(samples) < 2 or np.ptp(samples[:, 0]) < GAIN_SPREAD:
+        raise MeasureError(f"too few threshold runs within {GAIN_REACH / PS:.1f} ps "
+                           f"to take the gain")
+    return np.polyfit(samples[:, 0], samples[:, 1], 1)[0]
+
+
+# ------------------------------------------------------------------------------
+# Noise estimate
+# ------------------------------------------------------------------------------
+
+def noise_deck(bench):
+    """Both pads held at VTH through noiseless 50 ohm sources."""
+    return bench.circuit(f"{bench.name} noise", "va      sa     0      dc {vdd-0.5} ac 1",
+                         "vb      sb     0      dc {vdd-0.5}", noisy=False) + NOISE_CONTROL
+
+
+def noise_value(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if not found:
+        raise MeasureError(f"the noise run printed no {name}")
+    return float(found[-1])
+
+
+def noise_span(bench):
+    log = run_ngspice(noise_deck(bench), bench.folder, "noise")
+    gain = noise_value(log, "noise_gain")
+    total = noise_value(log, "onoise_total")
+    referred = total / gain
+    bench.note(f"noise  gain {gain:.3f}  output {total * 1e3:.4f} mV rms  "
+               f"input {referred * 1e3:.4f} mV rms")
+    return 2 * Z_WRONG * referred / (SWING / EDGE)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure(bench):
+    threshold = bench.threshold(probes=LATCH + PULSE + GAIN)
+    figure("threshold_ps", threshold.value / PS)
+
+    low, low_limited = edge(bench, threshold.search.low, threshold.low, -1)
+    high, high_limited = edge(bench, threshold.search.high, threshold.high, +1)
+    if low_limited and high_limited:
+        print(f"# decision_span_ps is below the search resolution: "
+              f"the bracket width {threshold.resolution / PS:.4f} ps is printed")
+    elif low_limited or high_limited:
+        print("# one side of decision_span_ps is bounded by the threshold bracket")
+    figure("decision_span_ps", (high - low) / PS)
+
+    figure("gain_at_decision", gain(threshold), 2)
+    rise, fall = threshold.high.pulse()
+    figure("pulse_width_ps", (fall - rise) / PS, 1)
+    figure("noise_span_est_ps", noise_span(bench) / PS)
+
+
+if __name__ == "__main__":
+    main("span", measure)

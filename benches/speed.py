@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# speed.py    Wrong decisions with 1.5 GHz inputs
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from detector_bench import FULL_SWING, PS, figure, main, vernier  # noqa: E402
+
+PERIOD = 1e-9 / 1.5
+OFFSETS = (-100.0, -10.0, -2.0, 2.0, 10.0, 100.0)
+
+
+def measure(bench):
+    threshold = bench.threshold(period=PERIOD)
+    figure("threshold_ps", threshold.value / PS)
+
+    wrong = 0
+    ratios = []
+    for offset in OFFSETS:
+        run = bench.run(vernier(threshold.search.estimate + offset * PS), period=PERIOD,
+                        label=f"speed {offset:+.0f} ps")
+        ratio = run.swing_ratio()
+        ratios.append(ratio)
+        if run.decision() != int(offset > 0) or ratio < FULL_SWING:
+            wrong += 1
+            bench.note(f"wrong decision at {offset:+.0f} ps, swing ratio {ratio:.3f}")
+    figure("wrong_decisions", wrong, 0)
+    figure("least_swing_ratio", min(ratios), 3)
+
+
+if __name__ == "__main__":
+    main("speed", measure)

@@ -1,0 +1,84 @@
+whole vernier with the logic, one interval
+* ------------------------------------------------------------------------------
+* whole.sp    Vernier and logic counting one interval
+* ------------------------------------------------------------------------------
+.include $ROOT/cells/detector.spice
+.include $ROOT/cells/vernier.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Timing plan
+* ------------------------------------------------------------------------------
+* RF has an edge at tstart, and S2 leads it there by 6.7 vernier steps, so the
+* first D2 coincidence falls 6.7 steps after START whatever the skew.
+.param skew_ps  = 200
+.param trf      = 990.099p
+.param period   = 1n
+.param dstep    = {period - trf}
+.param tstart   = {2.05n + 6*trf}
+.param tds2     = {tstart - 6.7*dstep - 50p - 5n}
+.param tds1     = {tds2 - skew_ps*1p}
+.param tdrf     = {tstart - 50p - 6*trf}
+.param ncount   = {floor(6.7 + skew_ps*1p/dstep) + 1}
+.param tstop    = {tstart + (ncount + 15)*trf + 0.3n}
+.param tpower   = {tstart + 20*trf}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+* the whole vernier has no DC solution from the kit's start values, so the supplies
+* ramp up in 1 ns from zero (uic), and every input scales with VCC
+vcc     vcc    0      pwl(0 0 1n {vdd})
+vddl    vddl   0      pwl(0 0 1n {vddl})
+bvth    vth    0      v = v(vcc)*(1 - 0.5/{vdd})
+ibias   vcc    ib     pwl(0 0 1n 100u)
+
+* ------------------------------------------------------------------------------
+* Clocks through 50 ohm, 100 ps edges
+* ------------------------------------------------------------------------------
+* inputs held low for 2 ns, 800 mV swing until 5 ns, then 400 mV
+vswing  swing  0      pwl(0 0.4 5n 0.4 5.1n 0.2)
+vu1     u1     0      pulse(-1 1 {tds1} 100p 100p 400p {period})
+vu2     u2     0      pulse(-1 1 {tds2} 100p 100p 400p {period})
+vur     ur     0      pulse(-1 1 {tdrf} 100p 100p {trf/2-100p} {trf})
+bs1     s1x    0      v = v(vcc) - (0.5 - v(swing)*v(u1))*v(vcc)/{vdd}
+bs2     s2x    0      v = v(vcc) - (0.5 - v(swing)*v(u2))*v(vcc)/{vdd}
+brf     rfx    0      v = v(vcc) - (0.5 - v(swing)*v(ur))*v(vcc)/{vdd}
+rs1     s1x    s1     50
+rs2     s2x    s2     50
+rrf     rfx    rf     50
+
+* ------------------------------------------------------------------------------
+* Vernier and its loads
+* ------------------------------------------------------------------------------
+xv      s1 s2 rf vth ib d1 d2 d3 clk vcc vddl 0 vernier
+xff1    ff1q ff1qn clk d1 vddl vddl 0 sg13g2_dfrbp_1
+xff2    ff2q ff2qn clk d2 vddl vddl 0 sg13g2_dfrbp_1
+xff3    ff3q ff3qn clk d3 vddl vddl 0 sg13g2_dfrbp_1
+xclkbuf clkbuf clk vddl 0 sg13g2_buf_8
+
+* ------------------------------------------------------------------------------
+* Logic in d_cosim
+* ------------------------------------------------------------------------------
+vrst    rst_n  0      pwl(0 0 4n 0 4.1n {vddl})
+vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
+.include $ROOT/benches/logic_cosim.inc
+
+* ------------------------------------------------------------------------------
+* Collector-emitter voltages
+* ------------------------------------------------------------------------------
+.include $ROOT/build/benches/vce.inc
+
+.meas tran i_vcc  avg i(vcc)  from={tstart} to={tpower}
+.meas tran i_vddl avg i(vddl) from={tstart} to={tpower}
+
+.option method=gear reltol=1e-4
+.tran 1p {tstop} 0 2p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata whole.txt v(clk) v(d1) v(d2) v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(pol) v(err)
+.endc
+.end

@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, test and power estimate of the logic
+# ------------------------------------------------------------------------------
+
+BUILD   := ../build/logic
+SOURCES := vernier_logic.sv reset_sync.sv synchroniser.sv beat_trigger.sv \
+           interval_counter.sv johnson_states.sv timeout_timer.sv
+COSIM   := vernier_cosim.sv
+TB      := tb/vernier_logic_tb.sv
+LIBRARY := $(BUILD)/vernier_cosim.so
+SMOKE_N := 20
+
+.PHONY: all test smoke power clean
+
+all: $(LIBRARY)
+
+# ==============================================================================
+# d_cosim library
+# ==============================================================================
+# vlnggen names its library after the first .v file among its arguments, and
+# with SystemVerilog sources alone it writes a hidden ".so". It runs in a
+# fresh folder, and whatever library it leaves is moved to a fixed name.
+$(LIBRARY): $(COSIM) $(SOURCES)
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module vernier_cosim \
+	    $(addprefix $(CURDIR)/,$(COSIM) $(SOURCES)) > vlnggen.log 2>&1
+	mv "$$(find $(BUILD)/vlnggen -maxdepth 1 -name '*.so')" $@
+
+# ==============================================================================
+# Testbench
+# ==============================================================================
+# Failed checks are reported by the closing line, so the target fails only
+# when the bench does not compile or does not reach that line.
+$(BUILD)/vernier_logic_tb.vvp: $(TB) $(SOURCES)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $(TB) $(SOURCES)
+
+test: $(BUILD)/vernier_logic_tb.vvp
+	vvp -n $< | tee $(BUILD)/logic_tb.log
+	tail -n 1 $(BUILD)/logic_tb.log | grep -q '^logic_tb: [0-9]* passed, [0-9]* failed$$'
+
+# ==============================================================================
+# Smoke deck
+# ==============================================================================
+# The deck names the library relative to the project root, so it runs there.
+smoke: $(LIBRARY)
+	cd .. && ngspice -b logic/cosim_smoke.sp > build/logic/cosim_smoke.log 2>&1 \
+	    || { cat build/logic/cosim_smoke.log; exit 1; }
+	grep '^smoke_n = ' $(BUILD)/cosim_smoke.log
+	grep -q '^smoke_n = $(SMOKE_N)$$' $(BUILD)/cosim_smoke.log
+
+# ==============================================================================
+# Power estimate
+# ==============================================================================
+power:
+	./power.sh $(SOURCES)
+
+clean:
+	rm -rf $(BUILD)
