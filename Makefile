@@ -12,14 +12,14 @@ BENCHES  := threshold span clkq walk speed levels whole
 
 .PHONY: all logic demo test pytest logic-test signoff pending $(BENCHES)
 
-all: logic build/benches/vce.inc
+all: logic build/benches/vce.save
 
 logic:
 	$(MAKE) -C logic all power
 
-build/benches/vce.inc: benches/hbt_nodes.py benches/hierarchy.py $(CELLS)
+build/benches/vce.save: benches/hbt_nodes.py benches/hierarchy.py $(CELLS)
 	mkdir -p $(@D)
-	$(PYTHON) benches/hbt_nodes.py $@ "$(TOP_LINE)" $(CELLS)
+	$(PYTHON) benches/hbt_nodes.py build/benches/vce "$(TOP_LINE)" $(CELLS)
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt, 200 ps

@@ -9,13 +9,16 @@ sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from detector_bench import LATCH, PS, READ_DELAY, figure, main  # noqa: E402
 from measure import MeasureError, clock_to_q, worst  # noqa: E402
 
-# skews about the threshold (ps): two earlier decisions, then the changed one
+# skews about the threshold (ps): two opposite decisions 30 ps across, then the changed one
 CASES = {
-    "rise_far":  (-30.0, -30.0, +1.0),
-    "fall_far":  (+30.0, +30.0, -1.0),
-    "rise_near": (-9.9,  -9.9,  +1.0),
-    "fall_near": (+9.9,  +9.9,  -1.0),
+    "rise_1":   (-30.0, -30.0, +1.0),
+    "fall_1":   (+30.0, +30.0, -1.0),
+    "rise_9p9": (-30.0, -30.0, +9.9),
+    "fall_9p9": (+30.0, +30.0, -9.9),
 }
+
+# the cases sit 1 ps from the threshold, so a 0.25 ps search is enough
+SEARCH_STEPS = 7
 
 
 def delay(bench, threshold, label, offsets):
@@ -29,7 +32,7 @@ def delay(bench, threshold, label, offsets):
 
 
 def measure(bench):
-    threshold = bench.threshold().search.estimate
+    threshold = bench.threshold(steps=SEARCH_STEPS).search.estimate
     delays = {}
     for label, offsets in CASES.items():
         delays[label] = delay(bench, threshold, label, offsets)

@@ -24,6 +24,9 @@ MAX_STEP = 1 * PS
 LEAD = 60 * PS
 TAIL = 450 * PS
 
+# least distance between the stop time and a source breakpoint
+STOP_CLEARANCE = 5 * PS
+
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
 
@@ -51,17 +54,35 @@ def vernier(skew):
 # Pad waveforms
 # ------------------------------------------------------------------------------
 
-def clock(edges, period, swing):
-    """PWL points of a 50 % duty clock whose rising 50 % crossings are edges."""
-    def volts(sign):
-        return f"{{vdd-0.5{sign}{swing / 2:.6g}}}"
-
-    low, high = volts("-"), volts("+")
-    points = [(0.0, low)]
+def corners(edges, period):
+    """Times of the ramp corners of a 50 % duty clock with rising 50 % crossings at edges."""
+    times = []
     for edge in edges:
-        points += [(edge - EDGE / 2, low), (edge + EDGE / 2, high),
-                   (edge + period / 2 - EDGE / 2, high), (edge + period / 2 + EDGE / 2, low)]
-    return " ".join(f"{time:.6e} {value}" for time, value in points)
+        times += [edge - EDGE / 2, edge + EDGE / 2,
+                  edge + period / 2 - EDGE / 2, edge + period / 2 + EDGE / 2]
+    return times
+
+
+def clock(edges, period, swing):
+    """PWL points of that clock, swinging about VTH."""
+    low = f"{{vdd-0.5-{swing / 2:.6g}}}"
+    high = f"{{vdd-0.5+{swing / 2:.6g}}}"
+    levels = [low] + [low, high, high, low] * len(edges)
+    times = [0.0] + corners(edges, period)
+    return " ".join(f"{time:.6e} {level}" for time, level in zip(times, levels))
+
+
+def stop_time(earliest, breakpoints):
+    """First instant from earliest that keeps clear of every source breakpoint.
+
+    A breakpoint within a few femtoseconds of the stop time makes ngspice fail
+    with a timestep too small at the last point, so the stop is moved past it.
+    """
+    end = earliest
+    for point in sorted(breakpoints):
+        if abs(point - end) < STOP_CLEARANCE:
+            end = point + STOP_CLEARANCE
+    return float(f"{end:.6e}")
 
 
 # ------------------------------------------------------------------------------
@@ -95,17 +116,23 @@ class Run:
     def decision(self, cycle=-1):
         return int(self.read(cycle) > 0.0)
 
-    def pulse(self, cycle=-1):
-        """Rising and falling zero crossings of STP-STN after a strobing edge."""
+    def pulse_start(self, cycle=-1):
+        """Rising zero crossing of STP-STN after a strobing edge."""
         if PULSE[0] not in self.waves:
             raise MeasureError("the strobe pulse was not saved in this run")
-        pulse = self.waves[PULSE[0]] - self.waves[PULSE[1]]
         start = self.strobes[cycle]
-        rise = crossings(self.time, pulse, 0.0, "rising", (start, start + self.period / 2),
-                         name="STP-STN")[0]
-        fall = crossings(self.time, pulse, 0.0, "falling", (rise, rise + self.period),
+        return crossings(self.time, self.pulse_wave(), 0.0, "rising",
+                         (start, start + self.period / 2), name="STP-STN")[0]
+
+    def pulse(self, cycle=-1):
+        """Rising and falling zero crossings of STP-STN after a strobing edge."""
+        rise = self.pulse_start(cycle)
+        fall = crossings(self.time, self.pulse_wave(), 0.0, "falling", (rise, rise + self.period),
                          name="STP-STN")[0]
         return rise, fall
+
+    def pulse_wave(self):
+        return self.waves[PULSE[0]] - self.waves[PULSE[1]]
 
     def hold_swing(self, cycle):
         """Settled |QP-QN| of a cycle before the last, from its pulse end to the next edge."""
@@ -130,7 +157,7 @@ class Run:
 
     def gain_sample(self, cycle=-1):
         """QP-QN of gain2 and of the pads at the rising strobe pulse."""
-        instant = self.pulse(cycle)[0]
+        instant = self.pulse_start(cycle)
         pads = value_at(self.time, self.waves["v(a)"] - self.waves["v(b)"], instant, "A-B")
         gain = value_at(self.time, self.waves[GAIN[0]] - self.waves[GAIN[1]], instant, "G2P-G2N")
         return pads, gain
@@ -206,16 +233,16 @@ xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
 xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
 """
 
-    def deck(self, title, skews, period, swing_a, swing_b, probes, stop):
+    def deck(self, title, skews, period, swing_a, swing_b, probes, stop, output):
         start = LEAD + max(0.0, -min(skews))
         edges_a = [start + index * period for index in range(len(skews))]
         edges_b = [edge + skew for edge, skew in zip(edges_a, skews)]
         source_a = f"va      sa     0      pwl({clock(edges_a, period, swing_a)})"
         source_b = f"vb      sb     0      pwl({clock(edges_b, period, swing_b)})"
         names = " ".join(probes)
-        end = float(f"{edges_b[-1] + stop:.6e}")
+        end = stop_time(edges_b[-1] + stop, corners(edges_a, period) + corners(edges_b, period))
         text = self.circuit(title, source_a, source_b) + f"""
-.option method=gear reltol=1e-4 num_threads=1
+.option method=gear reltol=1e-4 num_threads=1 klu
 .tran {MAX_STEP:.3g} {end:.6e} 0 {MAX_STEP:.3g}
 
 .control
@@ -223,7 +250,7 @@ save {names}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {{output}} {names}
+wrdata {output} {names}
 .endc
 .end
 """
@@ -236,9 +263,10 @@ wrdata {{output}} {names}
         name = f"run{self.runs:02d}"
         output = f"{name}.txt"
         probes = PADS + tuple(probe for probe in probes if probe not in PADS)
-        text, edges_a, edges_b, end = self.deck(f"{self.name} {name} {label}".strip(), skews,
-                                           period, swing_a, swing_b, probes, stop)
-        run_ngspice(text.replace("{output}", output), self.folder, name, outputs=[output])
+        title = f"{self.name} {name} {label}".strip()
+        text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
+                                                probes, stop, output)
+        run_ngspice(text, self.folder, name, outputs=[output])
 
         path = self.folder / output
         time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))

@@ -30,7 +30,7 @@ NOISE_CONTROL = f"""\
 .option sparse
 
 .control
-noise v(xdet.g2p,xdet.g2n) va dec {NOISE_POINTS} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}
+noise v(g2p,g2n) va dec {NOISE_POINTS} {NOISE_BAND[0]:.3g} {NOISE_BAND[1]:.3g}
 setplot noise1
 let noise_gain = onoise_spectrum[0] / inoise_spectrum[0]
 print noise_gain
@@ -90,9 +90,30 @@ def gain(threshold):
 # ------------------------------------------------------------------------------
 
 def noise_deck(bench):
-    """Both pads held at VTH through noiseless 50 ohm sources."""
-    return bench.circuit(f"{bench.name} noise", "va      sa     0      dc {vdd-0.5} ac 1",
-                         "vb      sb     0      dc {vdd-0.5}", noisy=False) + NOISE_CONTROL
+    """Both pads held at VTH through noiseless 50 ohm sources.
+
+    The chain stops at gain2: at equal inputs the regenerative latch and cml2cmos have no
+    well-defined operating point, and they add nothing to the noise ahead of the decision.
+    """
+    return f"""{bench.name} noise
+.include {bench.header}
+.include {bench.netlist}
+
+vcc     vcc    0      {{vdd}}
+vth     vth    0      {{vdd-0.5}}
+ibias   vcc    ib     100u
+xbias   ib     vbn    vr     vmid   vcc    0      bias
+va      sa     0      dc {{vdd-0.5}} ac 1
+vb      sb     0      dc {{vdd-0.5}}
+rsa     sa     a      50 noisy=0
+rsb     sb     b      50 noisy=0
+
+xlvc    a      b      al     bl     vbn    vmid   vcc    0      lvc
+xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
+xgain1  al     bl     g1p    g1n    vbn    vr     vcc    0      gain1
+xgain2  g1p    g1n    g2p    g2n    vbn    vcc    0      gain2
+xstrobe bl     al     vth    stp    stn    vbn    vr     vcc    0      strobe
+""" + NOISE_CONTROL
 
 
 def noise_value(log, name):
@@ -130,7 +151,7 @@ def measure(bench):
     figure("decision_span_ps", (high - low) / PS)
 
     figure("gain_at_decision", gain(threshold), 2)
-    rise, fall = threshold.high.pulse()
+    rise, fall = threshold.high.pulse(-2)
     figure("pulse_width_ps", (fall - rise) / PS, 1)
     figure("noise_span_est_ps", noise_span(bench) / PS)
 

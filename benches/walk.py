@@ -11,8 +11,8 @@ from detector_bench import PS, SWING, figure, main  # noqa: E402
 # A swing (V), bracket half width about the 400 mV threshold and midpoints;
 # every bracket ends at a resolution of 0.1 ps or better
 SEARCHES = (
-    (0.2, 48 * PS, 10),
-    (0.8, 24 * PS, 9),
+    (0.2, 24 * PS, 9),
+    (0.8, 12 * PS, 8),
 )
 
 

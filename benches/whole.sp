@@ -12,14 +12,18 @@ whole vernier with the logic, one interval
 * RF has an edge at tstart, and S2 leads it there by 6.7 vernier steps, so the
 * first D2 coincidence falls 6.7 steps after START whatever the skew.
 .param skew_ps  = 200
+.param skew     = {skew_ps}
 .param trf      = 990.099p
 .param period   = 1n
 .param dstep    = {period - trf}
-.param tstart   = {2.05n + 6*trf}
+.param tidle    = 20n
+.param tstart   = {tidle + 2.05n + 6*trf}
 .param tds2     = {tstart - 6.7*dstep - 50p - 5n}
-.param tds1     = {tds2 - skew_ps*1p}
+.param tds1     = {tds2 - skew*1p}
 .param tdrf     = {tstart - 50p - 6*trf}
-.param ncount   = {floor(6.7 + skew_ps*1p/dstep) + 1}
+.param tswing   = {tidle + 5n}
+.param treset   = {tidle + 4n}
+.param ncount   = {floor(6.7 + skew*1p/dstep) + 1}
 .param tstop    = {tstart + (ncount + 15)*trf + 0.3n}
 .param tpower   = {tstart + 20*trf}
 
@@ -27,7 +31,9 @@ whole vernier with the logic, one interval
 * Supplies and bias
 * ------------------------------------------------------------------------------
 * the whole vernier has no DC solution from the kit's start values, so the supplies
-* ramp up in 1 ns from zero (uic), and every input scales with VCC
+* ramp up in 1 ns from zero (uic), and every input scales with VCC. The tail gates
+* hold about 40 pF on VBN, which the bias cell's 2 mA brings within 2.5 % in 20 ns, so
+* the inputs start after tidle.
 vcc     vcc    0      pwl(0 0 1n {vdd})
 vddl    vddl   0      pwl(0 0 1n {vddl})
 bvth    vth    0      v = v(vcc)*(1 - 0.5/{vdd})
@@ -36,8 +42,9 @@ ibias   vcc    ib     pwl(0 0 1n 100u)
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm, 100 ps edges
 * ------------------------------------------------------------------------------
-* inputs held low for 2 ns, 800 mV swing until 5 ns, then 400 mV
-vswing  swing  0      pwl(0 0.4 5n 0.4 5.1n 0.2)
+* inputs at VTH while the bias settles, held low for 2 ns, 800 mV swing for 3 ns,
+* then 400 mV
+vswing  swing  0      pwl(0 0 {tidle} 0 {tidle+100p} 0.4 {tswing} 0.4 {tswing+100p} 0.2)
 vu1     u1     0      pulse(-1 1 {tds1} 100p 100p 400p {period})
 vu2     u2     0      pulse(-1 1 {tds2} 100p 100p 400p {period})
 vur     ur     0      pulse(-1 1 {tdrf} 100p 100p {trf/2-100p} {trf})
@@ -60,19 +67,21 @@ xclkbuf clkbuf clk vddl 0 sg13g2_buf_8
 * ------------------------------------------------------------------------------
 * Logic in d_cosim
 * ------------------------------------------------------------------------------
-vrst    rst_n  0      pwl(0 0 4n 0 4.1n {vddl})
+vrst    rst_n  0      pwl(0 0 {treset} 0 {treset+100p} {vddl})
 vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
 .include $ROOT/benches/logic_cosim.inc
 
 * ------------------------------------------------------------------------------
-* Collector-emitter voltages
+* Saved vectors
 * ------------------------------------------------------------------------------
-.include $ROOT/build/benches/vce.inc
+.save v(clk) v(d1) v(d2) v(d3) v(done) v(pol) v(err) i(vcc) i(vddl)
+.save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6)
+.include $ROOT/build/benches/vce.save
 
 .meas tran i_vcc  avg i(vcc)  from={tstart} to={tpower}
 .meas tran i_vddl avg i(vddl) from={tstart} to={tpower}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 .tran 1p {tstop} 0 2p uic
 
 .control
@@ -80,5 +89,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata whole.txt v(clk) v(d1) v(d2) v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(pol) v(err)
+.include $ROOT/build/benches/vce.control
 .endc
 .end

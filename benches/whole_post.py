@@ -13,7 +13,9 @@ from measure import MeasureError, crossings, load_wrdata, value_at  # noqa: E402
 
 STEP_PS = 9.9
 RF_PERIOD = 990.099e-12
-START_TIME = 2.05e-9 + 6 * RF_PERIOD
+IDLE_TIME = 20e-9
+START_TIME = IDLE_TIME + 2.05e-9 + 6 * RF_PERIOD
+RESET_TIME = IDLE_TIME + 4.1e-9
 NAMES = ["v(clk)", "v(d1)", "v(d2)", "v(done)"] + [f"v(n{k})" for k in range(7)] + ["v(pol)", "v(err)"]
 
 
@@ -39,7 +41,7 @@ def main():
 
     # D1 and D2 changes against CLK's rising edge
     clock = crossings(time, wave["v(clk)"], half, "rising", name="CLK")
-    window = (START_TIME, done)
+    window = (RESET_TIME, time[-1])
     fractions, holds = [], []
     for beat in ("v(d1)", "v(d2)"):
         changes = crossings(time, wave[beat], half, "either", window=window, name=beat)

@@ -59,29 +59,29 @@ xqd1p   d1n    sp     de1    VEE  npn13G2
 xqd1n   d1p    sn     de1    VEE  npn13G2
 xrd1p   VCC    d1p    VEE    rsil w=0.5u l=73u             $ 1 kohm
 xrd1n   VCC    d1n    VEE    rsil w=0.5u l=73u
-xcd1p   d1p    VEE    cap_cmim w=8u l=8u                   $ 96 fF sets the stage delay
-xcd1n   d1n    VEE    cap_cmim w=8u l=8u
+xcd1p   d1p    VEE    cap_cmim w=7.6u l=7.6u               $ 87 fF sets the stage delay
+xcd1n   d1n    VEE    cap_cmim w=7.6u l=7.6u
 xmd1    de1    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd2p   d2n    d1p    de2    VEE  npn13G2
 xqd2n   d2p    d1n    de2    VEE  npn13G2
 xrd2p   VCC    d2p    VEE    rsil w=0.5u l=73u             $ 1 kohm
 xrd2n   VCC    d2n    VEE    rsil w=0.5u l=73u
-xcd2p   d2p    VEE    cap_cmim w=8u l=8u                   $ 96 fF sets the stage delay
-xcd2n   d2n    VEE    cap_cmim w=8u l=8u
+xcd2p   d2p    VEE    cap_cmim w=7.6u l=7.6u
+xcd2n   d2n    VEE    cap_cmim w=7.6u l=7.6u
 xmd2    de2    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd3p   d3n    d2p    de3    VEE  npn13G2
 xqd3n   d3p    d2n    de3    VEE  npn13G2
 xrd3p   VCC    d3p    VEE    rsil w=0.5u l=73u             $ 1 kohm
 xrd3n   VCC    d3n    VEE    rsil w=0.5u l=73u
-xcd3p   d3p    VEE    cap_cmim w=8u l=8u                   $ 96 fF sets the stage delay
-xcd3n   d3n    VEE    cap_cmim w=8u l=8u
+xcd3p   d3p    VEE    cap_cmim w=7.6u l=7.6u
+xcd3n   d3n    VEE    cap_cmim w=7.6u l=7.6u
 xmd3    de3    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd4p   d4n    d3p    de4    VEE  npn13G2
 xqd4n   d4p    d3n    de4    VEE  npn13G2
 xrd4p   VCC    d4p    VEE    rsil w=0.5u l=73u             $ 1 kohm
 xrd4n   VCC    d4n    VEE    rsil w=0.5u l=73u
-xcd4p   d4p    VEE    cap_cmim w=8u l=8u                   $ 96 fF sets the stage delay
-xcd4n   d4n    VEE    cap_cmim w=8u l=8u
+xcd4p   d4p    VEE    cap_cmim w=7.6u l=7.6u
+xcd4n   d4n    VEE    cap_cmim w=7.6u l=7.6u
 xmd4    de4    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * delayed phase one Vbe down for the lower pair

@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import detector_bench as bench  # noqa: E402
-from measure import MeasureError, SearchError  # noqa: E402
+from measure import MeasureError, SearchError, crossings  # noqa: E402
 
 PS = 1e-12
 VDD = 3.3
@@ -43,7 +43,6 @@ def test_clock_crosses_midpoint_at_edges(swing):
     edges = [100 * PS, 1100 * PS]
     time = np.arange(0.0, 2e-9, 0.1 * PS)
     wave = pwl_wave(bench.clock(edges, 1e-9, swing), time)
-    from measure import crossings
     assert crossings(time, wave, LEVEL, "rising") == pytest.approx(edges, abs=0.01 * PS)
     assert crossings(time, wave, LEVEL, "falling") == pytest.approx(
         [600 * PS, 1600 * PS], abs=0.01 * PS)
@@ -147,16 +146,25 @@ def test_missing_environment_is_reported(signoff, monkeypatch):
 def test_deck_names_cells_and_loads(signoff):
     test_bench = bench.Bench("threshold")
     text, edges_a, edges_b, end = test_bench.deck("title", bench.vernier(-5 * PS), 1e-9, 0.4, 0.4,
-                                             bench.LATCH, bench.TAIL)
+                                                  bench.LATCH, bench.TAIL, "wave.txt")
     assert text.startswith("title\n.include ")
     assert f".include {CASES / 'cells.spice'}" in text
     assert re.search(r"(?m)^xpad +a +b +\S+ +\S+ +vbn +vmid +vcc +0 +lvc$", text)
     assert re.search(r"(?m)^xflop +\S+ +\S+ +vddl +q +vddl +vddl +0 +sg13g2_dfrbp_1$", text)
     assert "method=gear reltol=1e-4" in text
+    assert "wrdata wave.txt v(xdet.qp) v(xdet.qn)" in text
     assert edges_b[-1] - edges_a[-1] == pytest.approx(-5 * PS)
     assert min(edges_b) - bench.EDGE / 2 > 0.0
     assert f".tran 1e-12 {end:.6e} 0 1e-12" in text
-    assert end == pytest.approx(edges_b[-1] + bench.TAIL, abs=1e-15)
+    assert end >= edges_b[-1] + bench.TAIL - 1e-15
+    breakpoints = bench.corners(edges_a, 1e-9) + bench.corners(edges_b, 1e-9)
+    assert min(abs(point - end) for point in breakpoints) >= bench.STOP_CLEARANCE - 1e-15
+
+
+def test_stop_time_keeps_clear_of_breakpoints():
+    assert bench.stop_time(1e-9, [0.5e-9, 1.5e-9]) == pytest.approx(1e-9, abs=1e-18)
+    moved = bench.stop_time(1e-9, [1e-9, 1e-9 + 4 * PS, 2e-9])
+    assert moved == pytest.approx(1e-9 + 4 * PS + bench.STOP_CLEARANCE, abs=1e-18)
 
 
 class FakeRun:
@@ -191,3 +199,12 @@ def test_threshold_outside_bracket_fails(signoff):
     test_bench.run = lambda skews, label="", **conditions: FakeRun(skews[-1], 20 * PS)
     with pytest.raises(SearchError, match="holds no threshold"):
         test_bench.threshold()
+
+
+def test_pulse_start_without_its_end():
+    run = made_run(bench.vernier(0.0), (1, 1, 1), pulse=700 * PS)
+    assert run.pulse_start() == pytest.approx(run.strobes[-1] + 20 * PS, abs=1.5 * PS)
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        run.pulse()
+    rise, fall = run.pulse(-2)
+    assert fall - rise == pytest.approx(700 * PS, abs=1.5 * PS)

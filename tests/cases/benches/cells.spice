@@ -1,4 +1,6 @@
-* cell names only, for the netlist check
+* ------------------------------------------------------------------------------
+* cells.spice    Empty leaf cells for the netlist check
+* ------------------------------------------------------------------------------
 .subckt bias IBIAS VBN VR VMID VCC VEE
 .ends bias
 .subckt lvc A B AL BL VBN VMID VCC VEE
