@@ -9,8 +9,9 @@ PYTHON   ?= python3
 CELLS    := $(wildcard cells/*.spice)
 TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
 BENCHES  := threshold span clkq walk speed levels whole
+CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all logic demo test pytest logic-test signoff pending $(BENCHES)
+.PHONY: all logic demo test pytest logic-test levels-corners signoff $(BENCHES)
 
 all: logic build/benches/vce.save
 
@@ -36,13 +37,23 @@ $(BENCHES): all
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest logic-test signoff
+test: pytest logic-test levels-corners signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 logic-test:
 	$(MAKE) -C logic test
+
+# The levels bench has no row, so the sign-off does not run it; it runs here at every
+# corner and fails only when a corner prints no figures.
+levels-corners: all
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) levels --corner $(CORNERS) --out build/signoff/levels | tee build/levels.log
+	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	    grep -q "^levels $$corner: .*lv_stress_max_v=" build/levels.log \
+	        || { echo "levels bench gave no figures at $$corner"; exit 1; }; \
+	done
 
 signoff: all
 	@echo "== signoff/pending"

@@ -167,6 +167,33 @@ class Run:
 # Bench
 # ------------------------------------------------------------------------------
 
+def last_values(raw):
+    """Node voltages at the last point of an ASCII rawfile."""
+    try:
+        head, body = raw.split("Values:\n", 1)
+        names = []
+        listing = head.split("Variables:\n", 1)[1]
+        for line in listing.splitlines():
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append(fields[1])
+        count = int(re.search(r"(?m)^No\. Points:\s*(\d+)", head).group(1))
+        tokens = body.split()
+        if len(tokens) != count * (len(names) + 1):
+            raise MeasureError("the rawfile is cut short")
+        last = [float(token) for token in tokens[-len(names):]]
+    except (IndexError, ValueError, AttributeError):
+        raise MeasureError("the rawfile is not an ASCII rawfile") from None
+    values = {}
+    for name, value in zip(names, last):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node != "time" and "#" not in node and not node.startswith("i("):
+            values[node] = value
+    if not values:
+        raise MeasureError("the rawfile holds no node voltage")
+    return values
+
+
 class Bench:
     """One detector bench at one corner and sample, run from the signoff environment."""
 
@@ -185,6 +212,7 @@ class Bench:
         self.level = self.vdd - 0.5
         self.stdcell = os.path.join(pdk, STDCELL)
         self.runs = 0
+        self.start_values = None
         self.journal = self.folder / f"{name}.journal"
         self.journal.write_text(f"{name} at {self.corner} seed {self.seed or '-'}\n")
         self.check_netlist()
@@ -266,6 +294,13 @@ wrdata {output} {names}
         title = f"{self.name} {name} {label}".strip()
         text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
                                                 probes, stop, output)
+        if self.start_values is None:
+            low = f"dc {{vdd-0.5-{swing_a / 2:.4g}}}"
+            circuit = self.circuit(f"{self.name} start", f"va      sa     0      {low}",
+                                   f"vb      sb     0      {low}")
+            self.start_values = self.start_nodesets(circuit, "start")
+        text = text.replace(f".include {self.netlist}\n",
+                            f".include {self.netlist}\n.include {self.start_values}\n", 1)
         run_ngspice(text, self.folder, name, outputs=[output])
 
         path = self.folder / output
@@ -276,6 +311,35 @@ wrdata {output} {names}
                   + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
                   + f" ps  QP-QN {result.read():+.4f} V")
         return result
+
+    def start_nodesets(self, circuit, name):
+        """Nodesets for the given circuit from the end of a supply ramp.
+
+        Some corners and mismatch samples find no operating point from the solver's own
+        start values, rshunt notwithstanding. Every one converges from the state that a
+        2 ns supply ramp (uic) reaches after 10 ns, with VBN preset to a typical value.
+        """
+        ramp = circuit.replace("vcc     vcc    0      {vdd}\n",
+                               "vcc     vcc    0      pwl(0 0 2n {vdd})\n", 1)
+        if ramp == circuit:
+            raise MeasureError("the circuit has no VCC source to ramp")
+        raw = f"{name}.raw"
+        run_ngspice(ramp + f""".ic v(vbn)=1.05
+.option method=gear reltol=1e-3
+.control
+tran 20p 10n uic
+set filetype=ascii
+write {raw}
+.endc
+.end
+""", self.folder, name, outputs=[raw])
+        values = last_values((self.folder / raw).read_text())
+        (self.folder / raw).unlink()
+        path = self.folder / f"{name}.inc"
+        path.write_text("".join(f".nodeset v({node})={value:.6g}\n"
+                                for node, value in values.items()))
+        self.note(f"{name}: {len(values)} nodesets from a supply ramp")
+        return path
 
     # vernier decision and threshold
 

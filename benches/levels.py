@@ -34,8 +34,9 @@ STATES = {
 
 
 def deck(pads, vddl_ramp, stop, names, output):
-    # no DC solution from the kit's start values, so the supplies ramp from zero (uic),
-    # the pads follow VCC, and the tail gates on VBN need about 30 ns to charge
+    # no DC solution from the kit's start values, so VCC ramps from zero in 5 ns (uic)
+    # with IBIAS already flowing, the pads follow VCC, and the tail gates on VBN need
+    # about 25 ns to charge
     sources = "\n".join(f"b{name} {name} 0 v = v(vcc)*(1 - {level}/{{vdd}})"
                         for name, level in zip(("a", "b"), pads) if level is not None)
     return f"""levels
@@ -43,10 +44,10 @@ def deck(pads, vddl_ramp, stop, names, output):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/cells/detector.spice
 .include {STDCELLS}
-vcc   vcc  0 pwl(0 0 1n {{vdd}})
+vcc   vcc  0 pwl(0 0 5n {{vdd}})
 vddl  vddl 0 pwl({vddl_ramp})
 bvth  vth  0 v = v(vcc)*(1 - 0.5/{{vdd}})
-ibias vcc  ib pwl(0 0 1n 100u)
+ibias vcc  ib pwl(0 0 0.2n 100u)
 {BIAS}
 {sources}
 {TOP}
@@ -80,7 +81,7 @@ def main():
     headroom, swing = [], []
     for state, pads in STATES.items():
         output = f"levels_{state}.txt"
-        run_ngspice(deck(pads, "0 0 1n {vddl}", "35n", names, output), run,
+        run_ngspice(deck(pads, "0 0 5n {vddl}", "35n", names, output), run,
                     name=f"levels_{state}", outputs=[output])
         _, columns = load_wrdata(os.path.join(run, output), names, min_points=10)
         values = {name: column[-1] for name, column in columns.items()}

@@ -124,7 +124,10 @@ def noise_value(log, name):
 
 
 def noise_span(bench):
-    log = run_ngspice(noise_deck(bench), bench.folder, "noise")
+    deck = noise_deck(bench)
+    start = bench.start_nodesets(deck[:deck.index(NOISE_CONTROL)], "noise_start")
+    deck = deck.replace(f".include {bench.netlist}\n", f".include {bench.netlist}\n.include {start}\n", 1)
+    log = run_ngspice(deck, bench.folder, "noise")
     gain = noise_value(log, "noise_gain")
     total = noise_value(log, "onoise_total")
     referred = total / gain

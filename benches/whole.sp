@@ -16,7 +16,7 @@ whole vernier with the logic, one interval
 .param trf      = 990.099p
 .param period   = 1n
 .param dstep    = {period - trf}
-.param tidle    = 20n
+.param tidle    = 24n
 .param tstart   = {tidle + 2.05n + 6*trf}
 .param tds2     = {tstart - 6.7*dstep - 50p - 5n}
 .param tds1     = {tds2 - skew*1p}
@@ -31,13 +31,13 @@ whole vernier with the logic, one interval
 * Supplies and bias
 * ------------------------------------------------------------------------------
 * the whole vernier has no DC solution from the kit's start values, so the supplies
-* ramp up in 1 ns from zero (uic), and every input scales with VCC. The tail gates
-* hold about 40 pF on VBN, which the bias cell's 2 mA brings within 2.5 % in 20 ns, so
-* the inputs start after tidle.
-vcc     vcc    0      pwl(0 0 1n {vdd})
-vddl    vddl   0      pwl(0 0 1n {vddl})
+* ramp up in 5 ns from zero (uic) with IBIAS already flowing, and every input scales
+* with VCC. The tail gates hold about 40 pF on VBN, which the bias cell's 2 mA brings
+* within 2.5 % about 20 ns after the ramp, so the inputs start after tidle.
+vcc     vcc    0      pwl(0 0 5n {vdd})
+vddl    vddl   0      pwl(0 0 5n {vddl})
 bvth    vth    0      v = v(vcc)*(1 - 0.5/{vdd})
-ibias   vcc    ib     pwl(0 0 1n 100u)
+ibias   vcc    ib     pwl(0 0 0.2n 100u)
 
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm, 100 ps edges

@@ -8,12 +8,12 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import MeasureError, crossings, load_wrdata, value_at  # noqa: E402
 
 STEP_PS = 9.9
 RF_PERIOD = 990.099e-12
-IDLE_TIME = 20e-9
+IDLE_TIME = 24e-9
 START_TIME = IDLE_TIME + 2.05e-9 + 6 * RF_PERIOD
 RESET_TIME = IDLE_TIME + 4.1e-9
 NAMES = ["v(clk)", "v(d1)", "v(d2)", "v(done)"] + [f"v(n{k})" for k in range(7)] + ["v(pol)", "v(err)"]

@@ -4,10 +4,14 @@
 .subckt rfclk RF VTH CKP CKN VBN VR VCC VEE
 
 * followers, collector drops as in the LVC
-xrcr    VCC    cr     VEE    rsil w=0.5u l=85.6u           $ 1.17 kohm, 0.35 V
-xrcv    VCC    cv     VEE    rsil w=0.5u l=85.6u
+* A bleed keeps each collector 0.26 V below VCC while a fast falling edge cuts its
+* follower off, which would otherwise put 1.6 V across it at 800 mV swing.
+xrcr    VCC    cr     VEE    rsil w=0.5u l=47.7u           $ 660 ohm, 0.46 V on, 0.26 V off
+xrcv    VCC    cv     VEE    rsil w=0.5u l=47.7u
 xqr     cr     RF     rl     VEE  npn13G2
 xqv     cv     VTH    vl     VEE  npn13G2
+xbr     cr     VBN    VEE    VEE  sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 0.4 mA bleed
+xbv     cv     VBN    VEE    VEE  sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xmr     rl     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xmv     vl     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 

@@ -4,7 +4,7 @@
 .subckt strobe BL AL VTH STP STN VBN VR VCC VEE
 
 * VTH follower, an LVC replica so that VTHL sits at BL's midpoint
-xrcv    VCC    cv     VEE    rsil w=0.5u l=42u             $ 583 ohm, as the LVC
+xrcv    VCC    cv     VEE    rsil w=0.5u l=42u             $ 583 ohm, Vce near the LVC's
 xqva    cv     VTH    vthl   VEE  npn13G2
 xqvb    cv     VTH    vthl   VEE  npn13G2
 xqvc    cv     VTH    vthl   VEE  npn13G2
@@ -55,33 +55,35 @@ xr2n    VCC    dn     VEE    rsil w=0.5u l=28.4u
 xm2     e2     VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * delay line, sets the pulse width
+* The loads are rppd, not rsil: rsil's 3100 ppm/K spread the R C delay by 2.1 times
+* over the corners, outside the 200 to 400 ps window, and rppd's 170 ppm/K gives 1.6.
 xqd1p   d1n    sp     de1    VEE  npn13G2
 xqd1n   d1p    sn     de1    VEE  npn13G2
-xrd1p   VCC    d1p    VEE    rsil w=0.5u l=73u             $ 1 kohm
-xrd1n   VCC    d1n    VEE    rsil w=0.5u l=73u
-xcd1p   d1p    VEE    cap_cmim w=7.6u l=7.6u               $ 87 fF sets the stage delay
-xcd1n   d1n    VEE    cap_cmim w=7.6u l=7.6u
+xrd1p   VCC    d1p    VEE    rppd w=1u l=3.19u             $ 880 ohm
+xrd1n   VCC    d1n    VEE    rppd w=1u l=3.19u
+xcd1p   d1p    VEE    cap_cmim w=8u l=8u                   $ 96 fF sets the stage delay
+xcd1n   d1n    VEE    cap_cmim w=8u l=8u
 xmd1    de1    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd2p   d2n    d1p    de2    VEE  npn13G2
 xqd2n   d2p    d1n    de2    VEE  npn13G2
-xrd2p   VCC    d2p    VEE    rsil w=0.5u l=73u             $ 1 kohm
-xrd2n   VCC    d2n    VEE    rsil w=0.5u l=73u
-xcd2p   d2p    VEE    cap_cmim w=7.6u l=7.6u
-xcd2n   d2n    VEE    cap_cmim w=7.6u l=7.6u
+xrd2p   VCC    d2p    VEE    rppd w=1u l=3.19u
+xrd2n   VCC    d2n    VEE    rppd w=1u l=3.19u
+xcd2p   d2p    VEE    cap_cmim w=8u l=8u
+xcd2n   d2n    VEE    cap_cmim w=8u l=8u
 xmd2    de2    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd3p   d3n    d2p    de3    VEE  npn13G2
 xqd3n   d3p    d2n    de3    VEE  npn13G2
-xrd3p   VCC    d3p    VEE    rsil w=0.5u l=73u             $ 1 kohm
-xrd3n   VCC    d3n    VEE    rsil w=0.5u l=73u
-xcd3p   d3p    VEE    cap_cmim w=7.6u l=7.6u
-xcd3n   d3n    VEE    cap_cmim w=7.6u l=7.6u
+xrd3p   VCC    d3p    VEE    rppd w=1u l=3.19u
+xrd3n   VCC    d3n    VEE    rppd w=1u l=3.19u
+xcd3p   d3p    VEE    cap_cmim w=8u l=8u
+xcd3n   d3n    VEE    cap_cmim w=8u l=8u
 xmd3    de3    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xqd4p   d4n    d3p    de4    VEE  npn13G2
 xqd4n   d4p    d3n    de4    VEE  npn13G2
-xrd4p   VCC    d4p    VEE    rsil w=0.5u l=73u             $ 1 kohm
-xrd4n   VCC    d4n    VEE    rsil w=0.5u l=73u
-xcd4p   d4p    VEE    cap_cmim w=7.6u l=7.6u
-xcd4n   d4n    VEE    cap_cmim w=7.6u l=7.6u
+xrd4p   VCC    d4p    VEE    rppd w=1u l=3.19u
+xrd4n   VCC    d4n    VEE    rppd w=1u l=3.19u
+xcd4p   d4p    VEE    cap_cmim w=8u l=8u
+xcd4n   d4n    VEE    cap_cmim w=8u l=8u
 xmd4    de4    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * delayed phase one Vbe down for the lower pair

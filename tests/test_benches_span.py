@@ -64,12 +64,12 @@ def test_edge_beyond_reach_fails():
 def test_noise_deck_holds_pads_at_vth():
     class Circuit:
         name = "span"
-
-        def circuit(self, title, source_a, source_b, noisy=True):
-            return f"{title}\n{source_a}\n{source_b}\nnoisy {noisy}\n"
+        header = "header.spice"
+        netlist = "cells.spice"
 
     text = span.noise_deck(Circuit())
     assert "va      sa     0      dc {vdd-0.5} ac 1" in text
     assert "vb      sb     0      dc {vdd-0.5}\n" in text
-    assert "noisy False" in text
-    assert "noise v(xdet.g2p,xdet.g2n) va dec 20 1e+06 1e+11" in text
+    assert "rsa     sa     a      50 noisy=0" in text
+    assert "noise v(g2p,g2n) va dec 20 1e+06 1e+11" in text
+    assert "latch" not in text and "cml2cmos" not in text

@@ -23,11 +23,34 @@ logic, in SystemVerilog, counts RF cycles from the in-phase transition of D2 to 
               BL ─► strobe (AL: dummy load) ──► strobe pulse ─┘
 ```
 
-## 2 Results
+## 2 Ports
+
+The top cell `vernier` (cells/vernier.spice) and the logic (logic/) have the ports below. Clocks are
+driven through 50 ohm with edges of 100 ps or less. The permitted input range is VCC-0.9 V to VCC-0.1 V
+while VCC is applied, which holds an 800 mV swing about VTH, and an open input is held at VCC-0.5 V by
+20 kohm to VMID.
+
+| Port | Direction | Level | Function |
+|------|-----------|-------|----------|
+| S1, S2, RF | in | VCC-0.3 V high, VCC-0.7 V low (200 to 800 mV about VTH) | marker, driver output, reference |
+| VTH | in | VCC-0.5 V, DC | midpoint of the input clocks |
+| IBIAS | in | 100 uA into the pin | sets every tail current |
+| RST_N, START | in | CMOS on VDDL | reset, start of a measurement |
+| D1, D2, D3 | out | CMOS on VDDL | detector decisions |
+| CLK | out | CMOS on VDDL | RF clock for the logic |
+| N[6:0], POL, DONE, ERR | out | CMOS on VDDL | count 0 to 100, polarity, result valid, timeout |
+| VCC | supply | 3.0 to 3.6 V | CML |
+| VDDL | supply | 1.08 to 1.32 V | converters and logic |
+| VEE | supply | 0 V | ground |
+
+N, POL and ERR are final when DONE rises and hold until the next START, so N is captured on the rising
+edge of DONE.
+
+## 3 Results
 
 RESULTS_TABLE
 
-## 3 Use
+## 4 Use
 
 `make demo` runs the whole circuit at the typical corner for a 200 ps interval and prints the count,
 with the distance of the D1 and D2 changes from CLK, the largest collector-emitter voltage and the power.
@@ -37,7 +60,7 @@ with the distance of the D1 and D2 changes from CLK, the largest collector-emitt
 logic's power estimate from source. One bench at the typical corner runs with `make threshold` (also
 `span`, `clkq`, `walk`, `speed`, `levels`, `whole`).
 
-## 4 Tools
+## 5 Tools
 
 The project needs the tools below. CI installs make, numpy and pytest, and checks that the others are on
 the path.
@@ -56,7 +79,7 @@ the path.
 whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on
 the list in `signoff/pending`.
 
-## 5 Documents
+## 6 Documents
 
 | File | Content |
 |------|---------|

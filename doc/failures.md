@@ -37,3 +37,52 @@ tt). The whole and levels benches hold the inputs for 30 ns before they start.
 The levels bench read 1.48 V across the collector and emitter of the bias cell's degenerated follower
 at tt, whose collector sat at VCC. At 3.6 V this would be 1.78 V. A 250 ohm rsil now drops about 0.5 V
 in its collector.
+
+## 6 No operating point for the detector at ff_cold
+
+Every detector bench stopped at ff_cold, where gmin stepping, source stepping and the transient
+operating point all failed with every node at NaN. Without the cml2cmos cell the detector converged.
+The fold's summing and reference nodes are high-impedance nodes with no path that fixes their level
+before the clamp conducts. The cell now carries a `.nodeset` of 0.6 V on both, and the benches converge
+at every corner.
+
+## 7 Noise run failed at equal inputs
+
+The noise estimate of the span bench needs an operating point with both pads at VTH. There the master,
+the slave and the cml2cmos fold are balanced and regenerative, and the operating point failed under the
+sign-off's own start file although it converged in a plain run. The noise deck now stops at gain2 (LVC,
+gain1, gain2 and the strobe cell as the load on BL and AL), which holds every stage ahead of the
+decision and no regenerative one.
+
+## 8 Collector-emitter voltage of the input followers
+
+The whole runs read 1.56 to 1.67 V across the LVC followers at every corner, and 1.62 V across the rfclk
+followers at ss_cold. The peak fell on the falling edges of the 800 mV clocks. The follower's emitter
+node carries about 200 fF, which its 0.6 mA tail cannot slew at 8 mV/ps, so the follower cuts off, its
+collector drop vanishes and the collector rises to VCC while the emitter is still falling. A larger tail
+(1.2 mA) only lowered the peak to 1.60 V in a scratch run of one detector. Each follower collector now
+has a bleed to VEE through its load (LVC 330 ohm and 0.8 mA, rfclk 660 ohm and 0.4 mA), which keeps it
+0.26 V below VCC with the follower off, and the scratch run read 1.36 V at tt.
+
+A second, smaller peak came from the bench itself. With VCC ramped in 1 ns, the bias cell's IBIAS node
+lagged the supply and the degenerated follower saw 1.51 V at ss_cold. The whole and levels benches now
+ramp VCC in 5 ns with IBIAS already flowing, as a supply and its bias current come up together.
+
+## 9 Strobe pulse width over the corners
+
+The span bench read 192.4 ps at ff_cold and 401.5 ps at ss_hot, against the 200 to 400 ps window. The
+delay stages settle as R times C, and with rsil loads the temperature coefficient of 3100 ppm/K alone
+moves the width by 23 % from 27 C to 100 C, so a spread of 2.09 had to fit a window of 2.0. The delay
+stages now have rppd loads (170 ppm/K) of 880 ohm and 96 fF cmim, and a scratch run of the strobe cell
+read 209 ps at ff_cold, 261 ps at tt, 306 ps at ss_cold and 336 ps at ss_hot. The pulse also ends well
+before the span is read 400 ps after the strobing edge, where a width near 400 ps had left the slave in
+its transition from pass to hold at ss_hot.
+
+## 10 Mismatch samples with no operating point
+
+The first full sign-off lost 8 of the 30 threshold samples, whose operating point failed with NaN in the
+bias stack although rshunt was set, and a later change of the strobe loads made even the nominal
+detector fail at tt. Convergence from the solver's own start values was a matter of luck. Every detector
+bench now ramps VCC in 2 ns (uic, VBN preset to 1.05 V) once per corner and sample, and takes nodesets
+for every node from the state reached after 10 ns. The operating point of each run then starts from
+those values.
