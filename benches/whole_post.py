@@ -39,7 +39,8 @@ def main():
     print(f"n_count = {count}")
     print(f"count_error = {count - skew_ps / STEP_PS:.3f}")
 
-    # D1 and D2 changes against CLK's rising edge
+    # D1 and D2 changes against CLK's rising edge, and how long each value holds; the run
+    # ends before a beat's out-phase rise, so the window's ends bound the first and last hold
     clock = crossings(time, wave["v(clk)"], half, "rising", name="CLK")
     window = (RESET_TIME, time[-1])
     fractions, holds = [], []
@@ -50,12 +51,11 @@ def main():
             if before.size == 0:
                 raise MeasureError(f"{beat} changes at {change:.4e} s before any CLK edge")
             fractions.append((change - before[-1]) / RF_PERIOD)
-        if changes.size > 1:
-            holds.append(np.diff(changes).min())
+        holds.append(np.diff(np.concatenate(([window[0]], changes, [window[1]]))).min())
+        print(f"{beat[2:4]}_changes = {changes.size}")
     print(f"d_edge_min_frac = {min(fractions):.3f}")
     print(f"d_edge_max_frac = {max(fractions):.3f}")
-    if holds:
-        print(f"hold_min_ps = {min(holds) * 1e12:.1f}")
+    print(f"hold_min_ps = {min(holds) * 1e12:.1f}")
 
     # device stress and power from the run's measures
     text = open(os.path.join(run, "run.log")).read()

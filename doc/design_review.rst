@@ -109,7 +109,8 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 17
      - vce_max at 400 mV never stress-ran the 800 mV inputs.
      - medium
-     - the whole bench opens with 3 ns of clocks at 800 mV.
+     - the whole bench opens with 3 ns of clocks at 800 mV. It showed 1.6 V on the input followers,
+       which a fast falling edge cuts off, so their collectors carry a bleed.
      - whole bench ``vce_max_v`` at every corner
    * - 18
      - A synchronous reset with CLK stopped leaves X.
@@ -134,12 +135,14 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 22
      - Mismatch samples fail the transient operating point, and one lost sample fails the offset row.
      - high
-     - ``rshunt=1e9`` in the spice options of every run.
+     - ``rshunt=1e9`` in the spice options of every run, and nodesets for every node from a 2 ns supply
+       ramp of the same sample, because rshunt alone lost 8 of 30 samples.
      - threshold bench, 30 samples
    * - 23
      - A pulse made of CML delays spans 237 to 411 ps over the corners.
      - medium
-     - the pulse window is 200 to 400 ps, set by rsil and cmim delay stages.
+     - the pulse window is 200 to 400 ps, set by delay stages of rppd (170 ppm/K) and cmim, because
+       rsil's 3100 ppm/K spread the width by 2.1 times.
      - span bench ``pulse_width_ps`` at every corner
    * - 24
      - gain1's tail keeps 0.54 V at ss_cold, where a short-channel mirror loses 45 % of its current.

@@ -111,3 +111,19 @@ def test_log_without_stress_fails(tmp_path):
     write_run(tmp_path, 5, START + 25 * RF, START + 12.5 * RF, START + 7.5 * RF, vce=())
     code, figures, error = post(tmp_path, 50)
     assert code != 0 and "vce" in error
+
+
+def test_beat_glitch_shows_as_short_hold(tmp_path):
+    glitch = START + 3.5 * RF
+    write_run(tmp_path, 5, START + 25 * RF, START + 12.5 * RF, START + 7.5 * RF)
+    text = (tmp_path / "whole.txt").read_text().splitlines()
+    rows = [text[0]]
+    for line in text[1:]:
+        values = line.split()
+        if glitch <= float(values[0]) < glitch + 150e-12:
+            values[2] = f"{0.0:.10e}"
+        rows.append(" ".join(values) + " ")
+    (tmp_path / "whole.txt").write_text("\n".join(rows) + "\n")
+    _, figures, _ = post(tmp_path, 50)
+    assert figures["d1_changes"] == 3 and figures["d2_changes"] == 1
+    assert 100 < figures["hold_min_ps"] < 200
