@@ -60,4 +60,4 @@ signoff: all
 	@cat signoff/pending
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
