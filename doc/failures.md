@@ -4,7 +4,9 @@
 
 # Design failures
 
-Each entry records a failure met while the design was built, its cause and the fix.
+Each entry records a failure met while the design was built, its cause and the fix. Every figure
+here comes from a schematic simulation. "First sign-off" is the first full `signoff run` of the work
+tree on commit e8d27cf, and "scratch run" is a plain ngspice run outside the project's benches.
 
 ## 1 Inline comments broke the HBT instances
 
@@ -16,7 +18,8 @@ of the note were read as instance parameters. Notes beside devices now start wit
 
 The first strobe cell made a 135 ps pulse at tt, well short of the 200 to 400 ps window. The four delay
 stages were loaded by 37 fF each, and the npn13G2 stages are faster than the estimate behind that value.
-Each stage now carries a 96 fF cmim, which gives 295 ps at tt (scratch run of one detector chain). The span bench then read 432 ps at ss_hot, so the stages carry 87 fF, which centres the pulse between the corners.
+Each stage then carried a 96 fF cmim, which gave 295 ps at tt (scratch run of one detector chain).
+The width over the corners is entry 9.
 
 ## 3 No operating point for the whole vernier
 
@@ -26,7 +29,7 @@ every input and VTH scales with VCC during the ramp, so that no pad is driven be
 
 ## 4 Tails off for tens of nanoseconds after power-up
 
-The first levels runs read every tail current near zero 3 ns after the supply ramp, and gain1 showed no
+The first levels runs (scratch runs at tt) read every tail current near zero 3 ns after the supply ramp, and gain1 showed no
 swing with its inputs split. The gates of all tails put about 40 pF on VBN, and the first bias cell
 charged it with its own 200 uA, which takes about 200 ns. The bias cell now runs its Vbe/R branch at
 2 mA into a 400 um VBN diode, so VBN settles within 0.3 % in 30 ns (scratch run of the whole vernier at
@@ -34,7 +37,7 @@ tt). The whole and levels benches hold the inputs for 30 ns before they start.
 
 ## 5 Bias follower above the Vce limit
 
-The levels bench read 1.48 V across the collector and emitter of the bias cell's degenerated follower
+The levels bench (scratch run at tt) read 1.48 V across the collector and emitter of the bias cell's degenerated follower
 at tt, whose collector sat at VCC. At 3.6 V this would be 1.78 V. A 250 ohm rsil now drops about 0.5 V
 in its collector.
 
@@ -56,13 +59,14 @@ decision and no regenerative one.
 
 ## 8 Collector-emitter voltage of the input followers
 
-The whole runs read 1.56 to 1.67 V across the LVC followers at every corner, and 1.62 V across the rfclk
+The first sign-off read 1.56 to 1.67 V across the LVC followers at every corner, and 1.62 V across the rfclk
 followers at ss_cold. The peak fell on the falling edges of the 800 mV clocks. The follower's emitter
 node carries about 200 fF, which its 0.6 mA tail cannot slew at 8 mV/ps, so the follower cuts off, its
 collector drop vanishes and the collector rises to VCC while the emitter is still falling. A larger tail
 (1.2 mA) only lowered the peak to 1.60 V in a scratch run of one detector. Each follower collector now
 has a bleed to VEE through its load (LVC 330 ohm and 0.8 mA, rfclk 660 ohm and 0.4 mA), which keeps it
-0.26 V below VCC with the follower off, and the scratch run read 1.36 V at tt.
+0.26 V below VCC with the follower off, and the scratch run read 1.36 V at tt. The CI run of commit 71908b1 read 1.36 to 1.44 V over the
+corners.
 
 A second, smaller peak came from the bench itself. With VCC ramped in 1 ns, the bias cell's IBIAS node
 lagged the supply and the degenerated follower saw 1.51 V at ss_cold. The whole and levels benches now
@@ -70,7 +74,7 @@ ramp VCC in 5 ns with IBIAS already flowing, as a supply and its bias current co
 
 ## 9 Strobe pulse width over the corners
 
-The span bench read 192.4 ps at ff_cold and 401.5 ps at ss_hot, against the 200 to 400 ps window. The
+The first sign-off's span bench read 192.4 ps at ff_cold and 401.5 ps at ss_hot, against the 200 to 400 ps window. The
 delay stages settle as R times C, and with rsil loads the temperature coefficient of 3100 ppm/K alone
 moves the width by 23 % from 27 C to 100 C, so a spread of 2.09 had to fit a window of 2.0. The delay
 stages now have rppd loads (170 ppm/K) of 880 ohm and 96 fF cmim, and a scratch run of the strobe cell
