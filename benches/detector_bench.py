@@ -299,9 +299,8 @@ wrdata {output} {names}
             circuit = self.circuit(f"{self.name} start", f"va      sa     0      {low}",
                                    f"vb      sb     0      {low}")
             self.start_values = self.start_nodesets(circuit, "start")
-        text = text.replace(f".include {self.netlist}\n",
-                            f".include {self.netlist}\n.include {self.start_values}\n", 1)
-        run_ngspice(text, self.folder, name, outputs=[output])
+        run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
+                    outputs=[output])
 
         path = self.folder / output
         time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
@@ -312,12 +311,20 @@ wrdata {output} {names}
                   + f" ps  QP-QN {result.read():+.4f} V")
         return result
 
+    def with_nodesets(self, text, path):
+        """The deck with the nodeset file included right after the cells."""
+        include = f".include {self.netlist}\n"
+        if include not in text:
+            raise MeasureError("the deck does not include the cell netlist")
+        return text.replace(include, f"{include}.include {path}\n", 1)
+
     def start_nodesets(self, circuit, name):
         """Nodesets for the given circuit from the end of a supply ramp.
 
         Some corners and mismatch samples find no operating point from the solver's own
-        start values, rshunt notwithstanding. Every one converges from the state that a
-        2 ns supply ramp (uic) reaches after 10 ns, with VBN preset to a typical value.
+        start values, rshunt notwithstanding. Every corner and all 30 samples of the
+        sign-off converged from the state that a 2 ns supply ramp (uic) reaches after
+        10 ns, with VBN preset to a typical value.
         """
         ramp = circuit.replace("vcc     vcc    0      {vdd}\n",
                                "vcc     vcc    0      pwl(0 0 2n {vdd})\n", 1)

@@ -126,7 +126,7 @@ def noise_value(log, name):
 def noise_span(bench):
     deck = noise_deck(bench)
     start = bench.start_nodesets(deck[:deck.index(NOISE_CONTROL)], "noise_start")
-    deck = deck.replace(f".include {bench.netlist}\n", f".include {bench.netlist}\n.include {start}\n", 1)
+    deck = bench.with_nodesets(deck, start)
     log = run_ngspice(deck, bench.folder, "noise")
     gain = noise_value(log, "noise_gain")
     total = noise_value(log, "onoise_total")

@@ -208,3 +208,34 @@ def test_pulse_start_without_its_end():
         run.pulse()
     rise, fall = run.pulse(-2)
     assert fall - rise == pytest.approx(700 * PS, abs=1.5 * PS)
+
+
+RAW = """Title: start
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vbn)\tvoltage
+\t2\txdet.al\tvoltage
+\t3\ti(vcc)\tcurrent
+Values:
+0\t0.000000e+00
+\t0.000000e+00
+\t0.000000e+00
+\t0.000000e+00
+1\t1.000000e-08
+\t1.046000e+00
+\t2.050000e+00
+\t-4.400000e-02
+"""
+
+
+def test_last_values_of_a_rawfile():
+    assert bench.last_values(RAW) == {"vbn": 1.046, "xdet.al": 2.05}
+
+
+def test_rawfile_cut_short_fails():
+    with pytest.raises(MeasureError):
+        bench.last_values(RAW[:-40])
