@@ -6,14 +6,15 @@ SHELL    := /bin/bash
 SIGNOFF  ?= signoff
 CONFIG   := signoff/vernier.toml
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS    := $(wildcard cells/*.spice)
 TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
 BENCHES  := threshold span clkq walk speed levels whole
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all logic demo test pytest logic-test levels-corners signoff $(BENCHES)
+.PHONY: all logic layout picture demo test pytest logic-test levels-corners signoff $(BENCHES)
 
-all: logic build/benches/vce.save
+all: logic layout build/extracted/detector_merged.spice build/benches/vce.save build/benches/vce_drawn.save
 
 logic:
 	$(MAKE) -C logic all power
@@ -22,11 +23,33 @@ build/benches/vce.save: benches/hbt_nodes.py benches/hierarchy.py $(CELLS)
 	mkdir -p $(@D)
 	$(PYTHON) benches/hbt_nodes.py build/benches/vce "$(TOP_LINE)" $(CELLS)
 
+# the same devices under the node names of the drawn detector's flat netlist
+build/benches/vce_drawn.save: benches/hbt_nodes.py benches/hierarchy.py $(CELLS)
+	mkdir -p $(@D)
+	$(PYTHON) benches/hbt_nodes.py --flat detector build/benches/vce_drawn "$(TOP_LINE)" $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Drawn detector and its picture
+# ------------------------------------------------------------------------------
+layout: build/layout/detector.gds
+
+build/layout/detector.gds: layout/detector.py
+	$(PYTHON_EXE) layout/detector.py $@
+
+# Magic's netlist with the MOS fingers merged, the one that the benches simulate
+build/extracted/detector_merged.spice: build/layout/detector.gds layout/merge.py cells/detector.spice $(CELLS)
+	$(SIGNOFF) extract signoff/detector.toml detector
+	$(PYTHON) layout/merge.py build/extracted/detector.spice $@
+
+picture: build/layout/detector.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/detector_layout.png
+
 # ------------------------------------------------------------------------------
 # Whole circuit at tt, 200 ps
 # ------------------------------------------------------------------------------
 demo: all
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200 --out build/demo
+	@grep -h '^#' build/demo/spec/whole/*/command.log
 
 # ------------------------------------------------------------------------------
 # One bench at the typical corner

@@ -8,8 +8,9 @@ from pathlib import Path
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from measure import (MeasureError, crossings, load_wrdata, nearest_crossing,  # noqa: E402
-                     run_ngspice, search_threshold, settled_swing, value_at)
+from measure import (MeasureError, crossings, held_value, least_magnitude,  # noqa: E402
+                     load_wrdata, nearest_crossing, run_ngspice, search_threshold,
+                     settled_swing, value_at)
 
 PS = 1e-12
 PERIOD = 1e-9
@@ -20,9 +21,9 @@ READ_DELAY = 400 * PS
 FULL_SWING = 0.9
 MAX_STEP = 1 * PS
 
-# first A edge, tail after the last strobe
+# first A edge, and how far the run goes past the next strobing edge after its last one
 LEAD = 60 * PS
-TAIL = 450 * PS
+TAIL = 20 * PS
 
 # least distance between the stop time and a source breakpoint
 STOP_CLEARANCE = 5 * PS
@@ -34,7 +35,7 @@ HOLD_MARGIN = 100 * PS
 BRACKET = (-16 * PS, 16 * PS)
 STEPS = 9
 
-CELLS = ("bias", "lvc", "gain1", "gain2", "strobe", "latch", "cml2cmos")
+CELLS = ("bias", "lvc", "gain1", "gain2", "strobe", "latch", "cml2cmos", "detector")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # slave outputs, strobe pulse and gain2 outputs are ports inside the detector,
@@ -110,11 +111,33 @@ class Run:
         """Skew at the pins minus skew at the sources, last cycle."""
         return self.pin_skews[-1] - self.skews[-1]
 
+    def next_strobe(self, cycle=-1):
+        """Strobing edge after a cycle, one period on for the last cycle."""
+        cycle %= len(self.strobes)
+        if cycle + 1 < len(self.strobes):
+            return self.strobes[cycle + 1]
+        return self.strobes[cycle] + self.period
+
     def read(self, cycle=-1):
-        return value_at(self.time, self.difference, self.strobes[cycle] + READ_DELAY, "QP-QN")
+        """Held QP-QN of a cycle, the value of least magnitude from READ_DELAY after
+        its strobing edge to the next one. A sign change there raises MeasureError."""
+        window = (self.strobes[cycle] + READ_DELAY, self.next_strobe(cycle))
+        return held_value(self.time, self.difference, window)
 
     def decision(self, cycle=-1):
         return int(self.read(cycle) > 0.0)
+
+    def hold_dip(self, cycle=-1):
+        """Least |QP-QN| over a whole cycle, strobing edge to the next, that decided
+        like the cycle before it."""
+        cycle %= len(self.strobes)
+        if cycle == 0:
+            raise MeasureError("the first cycle has no earlier decision to hold")
+        if self.decision(cycle) != self.decision(cycle - 1):
+            raise MeasureError(f"cycle {cycle + 1} decided unlike cycle {cycle}, so its "
+                               f"output does not hold")
+        window = (self.strobes[cycle], self.next_strobe(cycle))
+        return least_magnitude(self.time, self.difference, window)
 
     def pulse_start(self, cycle=-1):
         """Rising zero crossing of STP-STN after a strobing edge."""
@@ -142,7 +165,7 @@ class Run:
         return settled_swing(self.time, *(self.waves[name] for name in LATCH), window)
 
     def swing_ratio(self, cycle=-1):
-        """|QP-QN| at the read instant over the settled swing of the same sign.
+        """Held |QP-QN| over the settled swing of the same sign.
 
         The swing comes from the latest earlier cycle that decided the same
         way, else from the latest earlier cycle.
@@ -161,6 +184,14 @@ class Run:
         pads = value_at(self.time, self.waves["v(a)"] - self.waves["v(b)"], instant, "A-B")
         gain = value_at(self.time, self.waves[GAIN[0]] - self.waves[GAIN[1]], instant, "G2P-G2N")
         return pads, gain
+
+
+def hold_dip_min(runs):
+    """Least hold dip of the last cycle over the runs whose last two cycles decided alike."""
+    dips = [run.hold_dip() for run in runs if run.decision(-1) == run.decision(-2)]
+    if not dips:
+        raise MeasureError("no run decided alike in its last two cycles, so no hold dip")
+    return min(dips)
 
 
 # ------------------------------------------------------------------------------
@@ -192,6 +223,21 @@ def last_values(raw):
     if not values:
         raise MeasureError("the rawfile holds no node voltage")
     return values
+
+
+def detector_is_extracted(netlist):
+    """True when the detector of a sign-off netlist is flat, as extracted, not the schematic.
+
+    The schematic detector only instantiates the leaf cells, while the extracted one holds
+    the devices themselves. The detector comes from the sign-off netlist alone: a second
+    definition from cells/ would silently replace the extracted one.
+    """
+    body = re.search(r"(?ims)^\s*\.subckt\s+detector\b(.*?)^\s*\.ends", netlist)
+    if not body:
+        raise MeasureError("the netlist holds no detector")
+    instances = re.findall(r"(?im)^\s*x\S*\s.*?\b(lvc|gain1|gain2|strobe|latch|cml2cmos)\s*$",
+                           body.group(1))
+    return not instances
 
 
 class Bench:
@@ -226,6 +272,7 @@ class Bench:
         missing = [cell for cell in CELLS if cell not in found]
         if missing:
             raise MeasureError(f"{self.netlist} lacks the cells {', '.join(missing)}")
+        self.extracted = detector_is_extracted(text)
 
     def note(self, text):
         with self.journal.open("a") as journal:
@@ -239,7 +286,6 @@ class Bench:
         return f"""{title}
 .include {self.header}
 .include {self.netlist}
-.include {ROOT}/cells/detector.spice
 .include {self.stdcell}
 
 * supplies and bias
@@ -285,8 +331,14 @@ wrdata {output} {names}
         return text, edges_a, edges_b, end
 
     def run(self, skews, period=PERIOD, swing_a=SWING, swing_b=SWING, probes=LATCH + PULSE,
-            stop=TAIL, label=""):
-        """Simulate clocks whose strobed cycles have the given skews (s)."""
+            stop=None, label=""):
+        """Simulate clocks whose strobed cycles have the given skews (s).
+
+        By default the run ends TAIL after the next strobing edge that would
+        follow the last cycle, so that the last cycle holds for a whole period.
+        """
+        if stop is None:
+            stop = period + TAIL
         self.runs += 1
         name = f"run{self.runs:02d}"
         output = f"{name}.txt"
@@ -298,7 +350,7 @@ wrdata {output} {names}
             low = f"dc {{vdd-0.5-{swing_a / 2:.4g}}}"
             circuit = self.circuit(f"{self.name} start", f"va      sa     0      {low}",
                                    f"vb      sb     0      {low}")
-            self.start_values = self.start_nodesets(circuit, "start")
+            self.start_values = self.start_nodesets(circuit, "start", ".ic")
         run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
                     outputs=[output])
 
@@ -306,9 +358,13 @@ wrdata {output} {names}
         time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
         path.unlink()
         result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level)
-        self.note(f"{name}  {label:<24s}  skews "
-                  + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
-                  + f" ps  QP-QN {result.read():+.4f} V")
+        line = f"{name}  {label:<24s}  skews " + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
+        try:
+            held = result.read()
+        except MeasureError as error:
+            self.note(f"{line} ps  {error}")
+            raise MeasureError(f"{name} ({label}): {error}") from None
+        self.note(f"{line} ps  QP-QN {held:+.4f} V")
         return result
 
     def with_nodesets(self, text, path):
@@ -318,13 +374,16 @@ wrdata {output} {names}
             raise MeasureError("the deck does not include the cell netlist")
         return text.replace(include, f"{include}.include {path}\n", 1)
 
-    def start_nodesets(self, circuit, name):
+    def start_nodesets(self, circuit, name, statement=".nodeset"):
         """Nodesets for the given circuit from the end of a supply ramp.
 
         Some corners and mismatch samples find no operating point from the solver's own
-        start values, rshunt notwithstanding. Every corner and all 30 samples of the
+        start values, rshunt notwithstanding. The transient runs take the values as .ic,
+        which holds every node there while the operating point is solved and releases it
+        at the start, because even nodesets from the ramp failed 2 of 30 samples at ss_hot. Every corner and all 30 samples of the
         sign-off converged from the state that a 2 ns supply ramp (uic) reaches after
-        10 ns, with VBN preset to a typical value.
+        30 ns, with VBN preset to a typical value. At 10 ns VBN was still 3 % low at
+        ss_hot, and the operating point failed from there.
         """
         ramp = circuit.replace("vcc     vcc    0      {vdd}\n",
                                "vcc     vcc    0      pwl(0 0 2n {vdd})\n", 1)
@@ -334,7 +393,7 @@ wrdata {output} {names}
         run_ngspice(ramp + f""".ic v(vbn)=1.05
 .option method=gear reltol=1e-3
 .control
-tran 20p 10n uic
+tran 50p 30n uic
 set filetype=ascii
 write {raw}
 .endc
@@ -343,7 +402,7 @@ write {raw}
         values = last_values((self.folder / raw).read_text())
         (self.folder / raw).unlink()
         path = self.folder / f"{name}.inc"
-        path.write_text("".join(f".nodeset v({node})={value:.6g}\n"
+        path.write_text("".join(f"{statement} v({node})={value:.6g}\n"
                                 for node, value in values.items()))
         self.note(f"{name}: {len(values)} nodesets from a supply ramp")
         return path
@@ -399,7 +458,9 @@ def figure(name, value, digits=4):
 def main(name, measure):
     """Run measure(bench) and turn every measurement fault into a non-zero exit."""
     try:
-        measure(Bench(name))
+        bench = Bench(name)
+        figure("detector_extracted", int(bench.extracted), 0)
+        measure(bench)
     except MeasureError as error:
         sys.exit(f"{name}: {error}")
 

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -16,8 +17,13 @@ from measure import MeasureError, load_wrdata, run_ngspice  # noqa: E402
 
 TOP = "xdet a b vth q vbn vr vmid vcc vddl 0 detector"
 CLOCK = "xclk b vth ckp ckn vbn vr vcc 0 rfclk"
+CONVERTER = "xconv ckp ckn clk vbn vcc vddl 0 cml2cmos"
 BIAS = "xbias ib vbn vr vmid vcc 0 bias"
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+# current ratings of the kit's resistors (A per m of width)
+RATING = {"rsil": 2e-3 / 1e-6, "rppd": 1.2e-3 / 1e-6}
+RESISTOR = re.compile(r"^(x\w+)\s.*\b(rsil|rppd)\s+w=([\d.]+)u\s+l=([\d.]+)u", re.IGNORECASE)
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -52,7 +58,9 @@ ibias vcc  ib pwl(0 0 0.2n 100u)
 {sources}
 {TOP}
 {CLOCK}
+{CONVERTER}
 xload qn q vddl 0 sg13g2_inv_1
+xclkload clkn clk vddl 0 sg13g2_inv_1
 .option method=gear reltol=1e-4
 .control
 tran 10p {stop} uic
@@ -68,16 +76,63 @@ def voltage(values, node):
     return 0.0 if node == "0" else values[f"v({node})"]
 
 
+def resistor_sizes(paths):
+    """(cell, instance) to (model, w, l) in um, from the cell files."""
+    sizes, cell = {}, None
+    for path in paths:
+        for line in open(path):
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                cell = words[1].lower()
+            found = RESISTOR.match(line)
+            if found:
+                name, model, width, length = found.groups()
+                sizes[(cell, name.lower())] = (model.lower(), float(width), float(length))
+    return sizes
+
+
+def resistances(run, kinds):
+    """Resistance of each (model, w, l) at this corner, from 1 V across one device."""
+    kinds = sorted(kinds)
+    lines = [f"v{index} n{index} 0 1\nx{index} n{index} 0 0 {model} w={width}u l={length}u"
+             for index, (model, width, length) in enumerate(kinds)]
+    names = " ".join(f"i(v{index})" for index in range(len(kinds)))
+    deck = f"""resistances
+.include {os.environ['SIGNOFF_HEADER']}
+{chr(10).join(lines)}
+.control
+op
+print {names}
+.endc
+.end
+"""
+    log = run_ngspice(deck, run, name="resistances")
+    values = {}
+    for index, kind in enumerate(kinds):
+        found = re.search(rf"(?m)^i\(v{index}\)\s*=\s*(\S+)", log)
+        if not found:
+            raise MeasureError(f"the resistance run printed no current for {kind}")
+        values[kind] = 1.0 / abs(float(found.group(1)))
+    return values
+
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    cells = read_cells(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
+    paths = glob.glob(os.path.join(ROOT, "cells", "*.spice"))
+    cells = read_cells(paths)
     hbts = [d for line in (TOP, CLOCK, BIAS) for d in flatten(cells, line, {"npn13g2"})]
     lvs = flatten(cells, TOP, LV_MODELS)
+    sizes = resistor_sizes(paths)
+    resistors = [d for line in (TOP, CLOCK, BIAS) for d in flatten(cells, line, set(RATING))]
+    ohms = resistances(run, {sizes[(d.cell, d.path.split(".")[-1])] for d in resistors})
 
     # HBT Vce and forward Vbc in every static state, once VBN has settled
-    names = sorted({f"v({n})" for device in hbts for n in device.nodes[:3] if n != "0"})
+    names = sorted({f"v({n})" for device in hbts + resistors for n in device.nodes[:2] if n != "0"}
+                   | {f"v({n})" for device in hbts for n in device.nodes[:3] if n != "0"}
+                   | {"v(q)", "v(clk)"})
     vce, vbc = {}, {}
+    density, open_outputs = {}, {}
     headroom, swing = [], []
     for state, pads in STATES.items():
         output = f"levels_{state}.txt"
@@ -93,6 +148,14 @@ def main():
             collectors[device.path] = collector
             if device.path == "xdet.xgain1.xq1a":
                 headroom.append(emitter)
+        for device in resistors:
+            model, width, length = sizes[(device.cell, device.path.split(".")[-1])]
+            across = voltage(values, device.nodes[0]) - voltage(values, device.nodes[1])
+            share = abs(across) / ohms[(model, width, length)] / (width * 1e-6) / RATING[model]
+            if share > density.get(model, (0.0, ""))[0]:
+                density[model] = (share, device.path)
+        if state == "open":
+            open_outputs = {"q": values["v(q)"], "clk": values["v(clk)"]}
         if state in ("split", "swap"):
             swing.append(abs(collectors["xdet.xgain1.xq3a"] - collectors["xdet.xgain1.xq4a"]))
     for cell in sorted(vce):
@@ -100,6 +163,13 @@ def main():
         print(f"vbc_fwd_max_{cell}_v = {vbc[cell]:.4f}")
     print(f"vce_max_v = {max(vce.values()):.4f}")
     print(f"vbc_fwd_max_v = {max(vbc.values()):.4f}")
+    for model, (share, path) in sorted(density.items()):
+        print(f"{model}_current_of_rating_max = {share:.3f}")
+        print(f"# {model} nearest its current rating: {path}")
+    for name, value in open_outputs.items():
+        rail = min(value, vddl - value)
+        print(f"open_{name}_v = {value:.4f}")
+        print(f"open_{name}_from_rail_v = {rail:.4f}")
     print(f"gain1_tail_headroom_min_v = {min(headroom):.4f}")
     print(f"gain1_swing_min_v = {min(swing):.4f}")
     print(f"gain1_swing_max_v = {max(swing):.4f}")

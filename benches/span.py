@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from detector_bench import (EDGE, FULL_SWING, GAIN, LATCH, PS, PULSE, SWING,  # noqa: E402
-                            figure, main, vernier)
+                            figure, hold_dip_min, main, vernier)
 from measure import Bisection, MeasureError, run_ngspice  # noqa: E402
 
 # outward search for the 90 % points, 6.4 ps / 2**6 = 0.1 ps
@@ -72,6 +72,23 @@ def edge(bench, end, run, sense):
     return search.estimate, False
 
 
+def decision_span(bench, threshold):
+    """Skew span (s) between the 90 % points on both sides of the threshold.
+
+    Returns (span, note), where note says when a side is bounded by the
+    threshold bracket instead of a search of its own.
+    """
+    low, low_limited = edge(bench, threshold.search.low, threshold.low, -1)
+    high, high_limited = edge(bench, threshold.search.high, threshold.high, +1)
+    note = None
+    if low_limited and high_limited:
+        note = (f"decision_span_ps is below the search resolution: "
+                f"the bracket width {threshold.resolution / PS:.4f} ps is printed")
+    elif low_limited or high_limited:
+        note = "one side of decision_span_ps is bounded by the threshold bracket"
+    return high - low, note
+
+
 # ------------------------------------------------------------------------------
 # Gain at the decision instant
 # ------------------------------------------------------------------------------
@@ -112,7 +129,7 @@ xlvc    a      b      al     bl     vbn    vmid   vcc    0      lvc
 xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
 xgain1  al     bl     g1p    g1n    vbn    vr     vcc    0      gain1
 xgain2  g1p    g1n    g2p    g2n    vbn    vcc    0      gain2
-xstrobe bl     al     vth    stp    stn    vbn    vr     vcc    0      strobe
+xstrobe bl     al     vth    stp    stn    skp    skn    vbn    vr     vcc    0      strobe
 """ + NOISE_CONTROL
 
 
@@ -144,14 +161,11 @@ def measure(bench):
     threshold = bench.threshold(probes=LATCH + PULSE + GAIN)
     figure("threshold_ps", threshold.value / PS)
 
-    low, low_limited = edge(bench, threshold.search.low, threshold.low, -1)
-    high, high_limited = edge(bench, threshold.search.high, threshold.high, +1)
-    if low_limited and high_limited:
-        print(f"# decision_span_ps is below the search resolution: "
-              f"the bracket width {threshold.resolution / PS:.4f} ps is printed")
-    elif low_limited or high_limited:
-        print("# one side of decision_span_ps is bounded by the threshold bracket")
-    figure("decision_span_ps", (high - low) / PS)
+    span, note = decision_span(bench, threshold)
+    if note:
+        print(f"# {note}")
+    figure("decision_span_ps", span / PS)
+    figure("hold_dip_min_v", hold_dip_min(threshold.runs.values()))
 
     figure("gain_at_decision", gain(threshold), 2)
     rise, fall = threshold.high.pulse(-2)

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from detector_bench import FULL_SWING, PS, figure, main, vernier  # noqa: E402
+from detector_bench import FULL_SWING, PS, figure, hold_dip_min, main, vernier  # noqa: E402
 
 PERIOD = 1e-9 / 1.5
 OFFSETS = (-100.0, -10.0, -2.0, 2.0, 10.0, 100.0)
@@ -18,9 +18,11 @@ def measure(bench):
 
     wrong = 0
     ratios = []
+    runs = list(threshold.runs.values())
     for offset in OFFSETS:
         run = bench.run(vernier(threshold.search.estimate + offset * PS), period=PERIOD,
                         label=f"speed {offset:+.0f} ps")
+        runs.append(run)
         ratio = run.swing_ratio()
         ratios.append(ratio)
         if run.decision() != int(offset > 0) or ratio < FULL_SWING:
@@ -28,6 +30,7 @@ def measure(bench):
             bench.note(f"wrong decision at {offset:+.0f} ps, swing ratio {ratio:.3f}")
     figure("wrong_decisions", wrong, 0)
     figure("least_swing_ratio", min(ratios), 3)
+    figure("hold_dip_min_v", hold_dip_min(runs))
 
 
 if __name__ == "__main__":

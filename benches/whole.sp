@@ -2,55 +2,46 @@ whole vernier with the logic, one interval
 * ------------------------------------------------------------------------------
 * whole.sp    Vernier and logic counting one interval
 * ------------------------------------------------------------------------------
-.include $ROOT/cells/detector.spice
-.include $ROOT/cells/vernier.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* benches/whole.py adds the models, the cells and the start values, and sets skew_ps.
 
 * ------------------------------------------------------------------------------
 * Timing plan
 * ------------------------------------------------------------------------------
 * RF has an edge at tstart, and S2 leads it there by 6.7 vernier steps, so the
 * first D2 coincidence falls 6.7 steps after START whatever the skew.
-.param skew_ps  = 200
 .param skew     = {skew_ps}
 .param trf      = 990.099p
 .param period   = 1n
 .param dstep    = {period - trf}
-.param tidle    = 24n
-.param tstart   = {tidle + 2.05n + 6*trf}
+.param tstart   = {2.05n + 6*trf}
 .param tds2     = {tstart - 6.7*dstep - 50p - 5n}
 .param tds1     = {tds2 - skew*1p}
 .param tdrf     = {tstart - 50p - 6*trf}
-.param tswing   = {tidle + 5n}
-.param treset   = {tidle + 4n}
+.param tswing   = 5n
+.param treset   = 4n
 .param ncount   = {floor(6.7 + skew*1p/dstep) + 1}
-.param tstop    = {tstart + (ncount + 15)*trf + 0.3n}
+.param tstop    = {tstart + (ncount + 11)*trf + 0.3n}
 .param tpower   = {tstart + 20*trf}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-* the whole vernier has no DC solution from the kit's start values, so the supplies
-* ramp up in 5 ns from zero (uic) with IBIAS already flowing, and every input scales
-* with VCC. The tail gates hold about 40 pF on VBN, which the bias cell's 2 mA brings
-* within 2.5 % about 20 ns after the ramp, so the inputs start after tidle.
-vcc     vcc    0      pwl(0 0 5n {vdd})
-vddl    vddl   0      pwl(0 0 5n {vddl})
-bvth    vth    0      v = v(vcc)*(1 - 0.5/{vdd})
-ibias   vcc    ib     pwl(0 0 0.2n 100u)
+vcc     vcc    0      {vdd}
+vddl    vddl   0      {vddl}
+vth     vth    0      {vdd-0.5}
+ibias   vcc    ib     100u
 
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm, 100 ps edges
 * ------------------------------------------------------------------------------
-* inputs at VTH while the bias settles, held low for 2 ns, 800 mV swing for 3 ns,
-* then 400 mV
-vswing  swing  0      pwl(0 0 {tidle} 0 {tidle+100p} 0.4 {tswing} 0.4 {tswing+100p} 0.2)
+* inputs held low at 800 mV swing, clocks at 800 mV until tswing, then 400 mV
+vswing  swing  0      pwl(0 0.4 {tswing} 0.4 {tswing+100p} 0.2)
 vu1     u1     0      pulse(-1 1 {tds1} 100p 100p 400p {period})
 vu2     u2     0      pulse(-1 1 {tds2} 100p 100p 400p {period})
 vur     ur     0      pulse(-1 1 {tdrf} 100p 100p {trf/2-100p} {trf})
-bs1     s1x    0      v = v(vcc) - (0.5 - v(swing)*v(u1))*v(vcc)/{vdd}
-bs2     s2x    0      v = v(vcc) - (0.5 - v(swing)*v(u2))*v(vcc)/{vdd}
-brf     rfx    0      v = v(vcc) - (0.5 - v(swing)*v(ur))*v(vcc)/{vdd}
+bs1     s1x    0      v = {vdd} - 0.5 + v(swing)*v(u1)
+bs2     s2x    0      v = {vdd} - 0.5 + v(swing)*v(u2)
+brf     rfx    0      v = {vdd} - 0.5 + v(swing)*v(ur)
 rs1     s1x    s1     50
 rs2     s2x    s2     50
 rrf     rfx    rf     50
@@ -67,28 +58,32 @@ xclkbuf clkbuf clk vddl 0 sg13g2_buf_8
 * ------------------------------------------------------------------------------
 * Logic in d_cosim
 * ------------------------------------------------------------------------------
-vrst    rst_n  0      pwl(0 0 {treset} 0 {treset+100p} {vddl})
+* d_cosim drives no output in a run with .ic lines when every logic input is low at
+* the operating point, so RST_N starts high and asserts at 0.5 ns.
+vrst    rst_n  0      pwl(0 {vddl} 0.5n {vddl} 0.6n 0 {treset} 0 {treset+100p} {vddl})
 vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
-.include $ROOT/benches/logic_cosim.inc
+@LOGIC@
 
 * ------------------------------------------------------------------------------
-* Saved vectors
+* Saved vectors and measures
 * ------------------------------------------------------------------------------
 .save v(clk) v(d1) v(d2) v(d3) v(done) v(pol) v(err) i(vcc) i(vddl)
 .save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6)
-.include $ROOT/build/benches/vce.save
+.include @VCE@.save
 
+.meas tran t_start param='tstart'
+.meas tran t_reset param='treset'
 .meas tran i_vcc  avg i(vcc)  from={tstart} to={tpower}
 .meas tran i_vddl avg i(vddl) from={tstart} to={tpower}
 
 .option method=gear reltol=1e-3 klu
-.tran 1p {tstop} 0 2p uic
+.tran 1p {tstop} 0 2p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata whole.txt v(clk) v(d1) v(d2) v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(pol) v(err)
-.include $ROOT/build/benches/vce.control
+.include @VCE@.control
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# whole_post.py    Count, sampling margins and power of a whole run
+# whole_post.py    Count, sampling margins, stress and power of a whole run
 # ------------------------------------------------------------------------------
 import os
 import re
@@ -13,10 +13,14 @@ from measure import MeasureError, crossings, load_wrdata, value_at  # noqa: E402
 
 STEP_PS = 9.9
 RF_PERIOD = 990.099e-12
-IDLE_TIME = 24e-9
-START_TIME = IDLE_TIME + 2.05e-9 + 6 * RF_PERIOD
-RESET_TIME = IDLE_TIME + 4.1e-9
 NAMES = ["v(clk)", "v(d1)", "v(d2)", "v(done)"] + [f"v(n{k})" for k in range(7)] + ["v(pol)", "v(err)"]
+BEATS = ("v(d1)", "v(d2)")
+
+# written by the deck's measures and by benches/hbt_nodes.py
+TIMES = ("t_start", "t_reset")
+STRESS = ("vce_max_v", "vce_max_index", "vbc_fwd_max_v", "vbc_fwd_max_index")
+MAP_FILE = os.path.join("build", "benches", "vce.map")
+LOGIC_FILE = os.path.join("build", "logic", "power_mw.txt")
 
 
 def log_values(text, pattern):
@@ -24,58 +28,154 @@ def log_values(text, pattern):
     return {name: float(value) for name, value in found}
 
 
+def required(text, names, source):
+    """Values of every name in text; a missing one raises MeasureError."""
+    values = log_values(text, "|".join(names))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{source} has no {', '.join(missing)}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Result at DONE
+# ------------------------------------------------------------------------------
+
+def result_at_done(time, wave, half, start):
+    """Instant of the first DONE rise after start, with N, POL and ERR read there."""
+    done = crossings(time, wave["v(done)"], half, "rising", window=(start, time[-1]),
+                     name="DONE")[0]
+
+    def level(name):
+        return int(value_at(time, wave[name], done, name) > half)
+
+    count = sum(level(f"v(n{bit})") << bit for bit in range(7))
+    return done, count, level("v(pol)"), level("v(err)")
+
+
+def result_block(count, polarity, error):
+    """Comment lines that show the result to a reader of the log."""
+    interval = f"{count * STEP_PS:.2f} ps" if not error else "none, N is not valid"
+    return [
+        "# " + "-" * 60,
+        "# Result at DONE",
+        f"#   N          {count}",
+        f"#   interval   {interval}",
+        f"#   POL        {polarity}",
+        f"#   ERR        {error}",
+        "# " + "-" * 60,
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Beat timing
+# ------------------------------------------------------------------------------
+
+def beat_changes(time, wave, half, window):
+    """Crossing times of each beat inside window, keyed by beat."""
+    return {beat: crossings(time, wave[beat], half, "either", window=window, name=beat)
+            for beat in BEATS}
+
+
+def clock_fractions(changes, clock):
+    """Distance of each change from the last rising CLK edge before it, in RF periods."""
+    fractions = []
+    for change in changes:
+        before = clock[clock < change]
+        if before.size == 0:
+            raise MeasureError(f"a beat changes at {change:.4e} s before any CLK edge")
+        fractions.append((change - before[-1]) / RF_PERIOD)
+    return fractions
+
+
+def shortest_hold(changes, window):
+    """Shortest time a beat value holds, over every beat.
+
+    The run ends before a beat's out-phase rise, so the window's ends bound
+    the first and last hold of each beat.
+    """
+    holds = [np.diff(np.concatenate(([window[0]], times, [window[1]]))).min()
+             for times in changes.values()]
+    return float(min(holds))
+
+
+# ------------------------------------------------------------------------------
+# Device stress
+# ------------------------------------------------------------------------------
+
+def device_paths(text):
+    """Device path of each index of a map file written by benches/hbt_nodes.py."""
+    paths = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].isdigit():
+            paths[int(fields[0])] = fields[1]
+    return paths
+
+
+def device_of(paths, value):
+    index = int(round(value))
+    if index != value or index not in paths:
+        raise MeasureError(f"{MAP_FILE} has no device of index {value:g}")
+    return paths[index]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
 def main():
     run = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
     skew_ps = float(os.environ["SIGNOFF_SKEW_PS"])
     half = vddl / 2
+    with open(os.path.join(run, "run.log")) as log:
+        text = log.read()
+    times = required(text, TIMES, "run.log")
 
     # count read at DONE's rising edge
     time, wave = load_wrdata(os.path.join(run, "whole.txt"), NAMES, min_points=1000)
-    done = crossings(time, wave["v(done)"], half, "rising", window=(START_TIME, time[-1]),
-                     name="DONE")[0]
-    count = sum(1 << k for k in range(7) if value_at(time, wave[f"v(n{k})"], done) > half)
+    _, count, polarity, error = result_at_done(time, wave, half, times["t_start"])
+    block = result_block(count, polarity, error)
+    if error:
+        print("\n".join(block), flush=True)
+        raise MeasureError(f"ERR is set at DONE, so N = {count} is no count")
     print(f"n_count = {count}")
     print(f"count_error = {count - skew_ps / STEP_PS:.3f}")
+    print(f"pol = {polarity}")
 
-    # D1 and D2 changes against CLK's rising edge, and how long each value holds; the run
-    # ends before a beat's out-phase rise, so the window's ends bound the first and last hold
+    # D1 and D2 changes against CLK's rising edge, and how long each value holds
     clock = crossings(time, wave["v(clk)"], half, "rising", name="CLK")
-    window = (RESET_TIME, time[-1])
-    fractions, holds = [], []
-    for beat in ("v(d1)", "v(d2)"):
-        changes = crossings(time, wave[beat], half, "either", window=window, name=beat)
-        for change in changes:
-            before = clock[clock < change]
-            if before.size == 0:
-                raise MeasureError(f"{beat} changes at {change:.4e} s before any CLK edge")
-            fractions.append((change - before[-1]) / RF_PERIOD)
-        holds.append(np.diff(np.concatenate(([window[0]], changes, [window[1]]))).min())
-        print(f"{beat[2:4]}_changes = {changes.size}")
+    window = (times["t_reset"], time[-1])
+    changes = beat_changes(time, wave, half, window)
+    fractions = [fraction for beat in BEATS for fraction in clock_fractions(changes[beat], clock)]
+    for beat in BEATS:
+        print(f"{beat[2:4]}_changes = {changes[beat].size}")
     print(f"d_edge_min_frac = {min(fractions):.3f}")
     print(f"d_edge_max_frac = {max(fractions):.3f}")
-    print(f"hold_min_ps = {min(holds) * 1e12:.1f}")
+    print(f"hold_min_ps = {shortest_hold(changes, window) * 1e12:.1f}")
 
-    # device stress and power from the run's measures
-    text = open(os.path.join(run, "run.log")).read()
-    stress = log_values(text, r"vce_\d+")
-    if not stress:
-        raise MeasureError("run.log holds no vce measures")
-    print(f"vce_max_v = {max(stress.values()):.4f}")
-    supply = log_values(text, r"i_vcc|i_vddl")
-    if set(supply) != {"i_vcc", "i_vddl"}:
-        raise MeasureError("run.log lacks the supply current measures")
-    logic_file = os.path.join("build", "logic", "power_mw.txt")
-    logic = log_values(open(logic_file).read(), r"logic_power_mw")
-    if "logic_power_mw" not in logic:
-        raise MeasureError(f"{logic_file} holds no logic_power_mw")
+    # device stress from the run's maxima
+    stress = required(text, STRESS, "run.log")
+    with open(MAP_FILE) as map_file:
+        paths = device_paths(map_file.read())
+    print(f"vce_max_v = {stress['vce_max_v']:.4f}")
+    print(f"vbc_fwd_max_v = {stress['vbc_fwd_max_v']:.4f}")
+    print(f"# largest Vce at          {device_of(paths, stress['vce_max_index'])}")
+    print(f"# largest forward Vbc at  {device_of(paths, stress['vbc_fwd_max_index'])}")
+
+    # power from the run's measures
+    supply = required(text, ("i_vcc", "i_vddl"), "run.log")
+    with open(LOGIC_FILE) as logic_file:
+        logic = required(logic_file.read(), ("logic_power_mw",), LOGIC_FILE)
     power_vcc = -supply["i_vcc"] * vdd * 1e3
     power_vddl = -supply["i_vddl"] * vddl * 1e3
     print(f"power_vcc_mw = {power_vcc:.2f}")
     print(f"power_vddl_mw = {power_vddl:.2f}")
     print(f"power_logic_est_mw = {logic['logic_power_mw']:.2f}")
     print(f"power_mw = {power_vcc + power_vddl + logic['logic_power_mw']:.2f}")
+    print("\n".join(block))
 
 
 if __name__ == "__main__":

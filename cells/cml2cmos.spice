@@ -50,10 +50,4 @@ xphu    hold   VDDL   VCC    VCC  sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17
 * start values, the high-impedance fold has no operating point from zero at ff_cold
 .nodeset v(sum)=0.6 v(ref)=0.6
 
-* wire loads, estimated
-cwcp    cp     VEE    2f
-cwcn    cn     VEE    2f
-cwsum   sum    VEE    2f
-cwref   ref    VEE    1f
-
 .ends cml2cmos

@@ -24,14 +24,10 @@ xq4c    OUTP   VR     c2     VEE  npn13G2
 xq4d    OUTP   VR     c2     VEE  npn13G2
 
 * loads, 0.4 V swing at 1 mA
-xrp     VCC    OUTP   VEE    rsil w=0.5u l=28.4u           $ 400 ohm
-xrn     VCC    OUTN   VEE    rsil w=0.5u l=28.4u           $ 400 ohm
+xrp     VCC    OUTP   VEE    rsil w=0.7u l=39.76u           $ 400 ohm
+xrn     VCC    OUTN   VEE    rsil w=0.7u l=39.76u           $ 400 ohm
 
 * tail 1 mA, L = 2 um keeps 95 % at 0.5 V
 xmt     e      VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-
-* wire loads, estimated
-cwp     OUTP   VEE    6f
-cwn     OUTN   VEE    6f
 
 .ends gain1

@@ -1,60 +1,21 @@
 * ------------------------------------------------------------------------------
-* strobe.spice    Strobe pulse from B against VTH
+* strobe.spice    Master and slave strobe pulses from B against VTH
 * ------------------------------------------------------------------------------
-.subckt strobe BL AL VTH STP STN VBN VR VCC VEE
+.subckt strobe BL AL VTH STP STN SKP SKN VBN VR VCC VEE
 
-* VTH follower, an LVC replica so that VTHL sits at BL's midpoint
-xrcv    VCC    cv     VEE    rsil w=0.5u l=42u             $ 583 ohm, Vce near the LVC's
+* VTH follower, an LVC follower at the same current, so that VTHL sits at BL's midpoint
+xrcv    VCC    cv     VEE    rsil w=0.5u l=50.6u           $ 700 ohm, 0.42 V as in the LVC
 xqva    cv     VTH    vthl   VEE  npn13G2
 xqvb    cv     VTH    vthl   VEE  npn13G2
 xqvc    cv     VTH    vthl   VEE  npn13G2
 xqvd    cv     VTH    vthl   VEE  npn13G2
 xmv     vthl   VBN    VEE    VEE  sg13_hv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
-cwv     vthl   VEE    8f                                   $ wire load, estimated
 
-* gain1 replica, BL against VTHL
-xq1a    c1     BL     e1     VEE  npn13G2
-xq1b    c1     BL     e1     VEE  npn13G2
-xq1c    c1     BL     e1     VEE  npn13G2
-xq1d    c1     BL     e1     VEE  npn13G2
-xq2a    c2     vthl   e1     VEE  npn13G2
-xq2b    c2     vthl   e1     VEE  npn13G2
-xq2c    c2     vthl   e1     VEE  npn13G2
-xq2d    c2     vthl   e1     VEE  npn13G2
-xq3a    sn     VR     c1     VEE  npn13G2
-xq3b    sn     VR     c1     VEE  npn13G2
-xq3c    sn     VR     c1     VEE  npn13G2
-xq3d    sn     VR     c1     VEE  npn13G2
-xq4a    sp     VR     c2     VEE  npn13G2
-xq4b    sp     VR     c2     VEE  npn13G2
-xq4c    sp     VR     c2     VEE  npn13G2
-xq4d    sp     VR     c2     VEE  npn13G2
-xr1p    VCC    sp     VEE    rsil w=0.5u l=28.4u           $ 400 ohm
-xr1n    VCC    sn     VEE    rsil w=0.5u l=28.4u
-xm1     e1     VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* gain1 replica, BL against VTHL, and its dummy on AL, so that AL and BL see one load
+xrep    BL     vthl   sp     sn     VBN    VR     VCC    VEE    gain1
+xdum    AL     vthl   dp     dn     VBN    VR     VCC    VEE    gain1
 
-* dummy stage on AL, the same load as BL sees
-xq5a    c5     AL     e2     VEE  npn13G2
-xq5b    c5     AL     e2     VEE  npn13G2
-xq5c    c5     AL     e2     VEE  npn13G2
-xq5d    c5     AL     e2     VEE  npn13G2
-xq6a    c6     vthl   e2     VEE  npn13G2
-xq6b    c6     vthl   e2     VEE  npn13G2
-xq6c    c6     vthl   e2     VEE  npn13G2
-xq6d    c6     vthl   e2     VEE  npn13G2
-xq7a    dn     VR     c5     VEE  npn13G2
-xq7b    dn     VR     c5     VEE  npn13G2
-xq7c    dn     VR     c5     VEE  npn13G2
-xq7d    dn     VR     c5     VEE  npn13G2
-xq8a    dp     VR     c6     VEE  npn13G2
-xq8b    dp     VR     c6     VEE  npn13G2
-xq8c    dp     VR     c6     VEE  npn13G2
-xq8d    dp     VR     c6     VEE  npn13G2
-xr2p    VCC    dp     VEE    rsil w=0.5u l=28.4u
-xr2n    VCC    dn     VEE    rsil w=0.5u l=28.4u
-xm2     e2     VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-
-* delay line, sets the pulse width
+* delay line, sets the pulse widths
 * The loads are rppd, not rsil: rsil's 3100 ppm/K spread the R C delay by 2.1 times
 * over the corners, outside the 200 to 400 ps window, and rppd's 170 ppm/K gives 1.6.
 xqd1p   d1n    sp     de1    VEE  npn13G2
@@ -86,24 +47,38 @@ xcd4p   d4p    VEE    cap_cmim w=8u l=8u
 xcd4n   d4n    VEE    cap_cmim w=8u l=8u
 xmd4    de4    VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
-* delayed phase one Vbe down for the lower pair
+* delayed phases one Vbe down for the lower pairs
 xqfp    VCC    d4p    lp     VEE  npn13G2
 xqfn    VCC    d4n    ln     VEE  npn13G2
 xmfp    lp     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xmfn    ln     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xqkp    VCC    d3p    kp     VEE  npn13G2
+xqkn    VCC    d3n    kn     VEE  npn13G2
+xmkp    kp     VBN    VEE    VEE  sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmkn    kn     VBN    VEE    VEE  sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
-* pulse gate, STP = S and not delayed S
+* master pulse, STP = S and not S delayed by four stages
+* Current, loads and load match gain2, so that the strobe path after the replica is as
+* fast as the data path after gain1.
 xqa     STN    sp     ue     VEE  npn13G2
 xqb     STP    sn     ue     VEE  npn13G2
 xqc     ue     ln     le     VEE  npn13G2
 xqd     cd     lp     le     VEE  npn13G2
 xqe     STP    VCC    cd     VEE  npn13G2                  $ keeps xqd's Vce under 1 V
-xrsp    VCC    STP    VEE    rsil w=0.5u l=21u             $ 300 ohm, 0.3 V
-xrsn    VCC    STN    VEE    rsil w=0.5u l=21u
-xms     le     VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xrsp    VCC    STP    VEE    rsil w=0.8u l=28.2u           $ 250 ohm, 0.3 V
+xrsn    VCC    STN    VEE    rsil w=0.8u l=28.2u
+xms     le     VBN    VEE    VEE  sg13_hv_nmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ 1.2 mA
 
-* wire loads, estimated
-cwsp    STP    VEE    10f
-cwsn    STN    VEE    10f
+* slave pass window, SKP = S delayed by one stage and not by three
+* The slave opens one stage after the master has started to regenerate, and closes one
+* stage before the master tracks again, so the held output moves only on a new decision.
+xqsa    SKN    d1p    us     VEE  npn13G2
+xqsb    SKP    d1n    us     VEE  npn13G2
+xqsc    us     kn     ls     VEE  npn13G2
+xqsd    cs     kp     ls     VEE  npn13G2
+xqse    SKP    VCC    cs     VEE  npn13G2                  $ keeps xqsd's Vce under 1 V
+xrkp    VCC    SKP    VEE    rsil w=0.5u l=43.7u           $ 600 ohm, 0.3 V
+xrkn    VCC    SKN    VEE    rsil w=0.5u l=43.7u
+xmks    ls     VBN    VEE    VEE  sg13_hv_nmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ 0.5 mA
 
 .ends strobe

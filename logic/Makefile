@@ -30,15 +30,16 @@ $(LIBRARY): $(COSIM) $(SOURCES)
 # ==============================================================================
 # Testbench
 # ==============================================================================
-# Failed checks are reported by the closing line, so the target fails only
-# when the bench does not compile or does not reach that line.
+# vvp exits with 0 whatever the checks found, so the target reads the closing
+# line and fails unless it reports no failed check.
 $(BUILD)/vernier_logic_tb.vvp: $(TB) $(SOURCES)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $(TB) $(SOURCES)
 
 test: $(BUILD)/vernier_logic_tb.vvp
-	vvp -n $< | tee $(BUILD)/logic_tb.log
-	tail -n 1 $(BUILD)/logic_tb.log | grep -q '^logic_tb: [0-9]* passed, [0-9]* failed$$'
+	vvp -n $< > $(BUILD)/logic_tb.log; status=$$?; cat $(BUILD)/logic_tb.log; exit $$status
+	tail -n 1 $(BUILD)/logic_tb.log | grep -q '^logic_tb: [1-9][0-9]* passed, 0 failed$$' \
+	    || { echo "logic testbench failed"; exit 1; }
 
 # ==============================================================================
 # Smoke deck

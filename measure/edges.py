@@ -113,27 +113,54 @@ def clock_to_q(time, strobe, qp, qn, level, near, window):
     return float(output[0] - edge)
 
 
+def _window(time, signal, window, kind, name):
+    """Sample times and values of a trace inside window, ends interpolated."""
+    start, stop = window
+    if not stop > start:
+        raise ValueError(f"{kind} window {window} is empty")
+    time, signal = _trace(time, signal, name)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{kind} window {start:.6e} s to {stop:.6e} s lies "
+                           f"outside the run ({time[0]:.6e} s to {time[-1]:.6e} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, signal)
+
+
 def settled_swing(time, qp, qn, window):
     """Time-weighted mean of |QP-QN| (V) over window = (start, stop) in seconds.
 
     QP-QN must keep one sign inside the window, else MeasureError is raised.
     """
-    start, stop = window
-    if not stop > start:
-        raise ValueError(f"settling window {window} is empty")
     difference = np.asarray(qp, dtype=float) - np.asarray(qn, dtype=float)
-    time, difference = _trace(time, difference, "QP-QN")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"settling window {start:.6e} s to {stop:.6e} s lies "
-                           f"outside the run ({time[0]:.6e} s to {time[-1]:.6e} s)")
-
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, difference)
+    points, values = _window(time, difference, window, "settling", "QP-QN")
     if values.min() < 0.0 < values.max():
         raise MeasureError(f"QP-QN changes sign inside the settling window "
-                           f"{start:.6e} s to {stop:.6e} s, so it has not settled")
-    return float(np.trapezoid(np.abs(values), points) / (stop - start))
+                           f"{window[0]:.6e} s to {window[1]:.6e} s, so it has not settled")
+    return float(np.trapezoid(np.abs(values), points) / (window[1] - window[0]))
+
+
+def held_value(time, difference, window, name="QP-QN"):
+    """Value of least magnitude (V) of a held difference over window, with its sign.
+
+    The difference must keep one sign inside the window, else MeasureError is
+    raised. Between samples it is taken as linear, so the least magnitude lies
+    on a sample or at an end.
+    """
+    points, values = _window(time, difference, window, "hold", name)
+    if values.min() < 0.0 < values.max():
+        crossing = points[np.flatnonzero(np.diff(np.sign(values)) != 0)[0]]
+        raise MeasureError(f"{name} changes sign near {crossing:.6e} s inside the hold "
+                           f"window {window[0]:.6e} s to {window[1]:.6e} s")
+    return float(values[np.argmin(np.abs(values))])
+
+
+def least_magnitude(time, difference, window, name="QP-QN"):
+    """Least |difference| (V) over window, 0 when the difference changes sign there."""
+    _, values = _window(time, difference, window, "dip", name)
+    if values.min() < 0.0 < values.max():
+        return 0.0
+    return float(np.abs(values).min())
 
 
 def swing_ratio(time, qp, qn, instant, swing):

@@ -5,6 +5,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,21 +13,13 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import detector_bench as bench  # noqa: E402
-from measure import MeasureError, SearchError, crossings  # noqa: E402
+from latch_runs import SWINGS, made_run, pwl_wave  # noqa: E402
+from measure import MeasureError, SearchError, crossings, value_at  # noqa: E402
 
 PS = 1e-12
 VDD = 3.3
 LEVEL = VDD - 0.5
 CASES = Path(__file__).parent / "cases" / "benches"
-
-
-def pwl_wave(text, time):
-    """Evaluate a clock() point list at time, with vdd set to VDD."""
-    fields = text.split()
-    times = [float(value) for value in fields[0::2]]
-    volts = [LEVEL + float(re.fullmatch(r"\{vdd-0\.5([+-][\d.]+)\}", value)[1])
-             for value in fields[1::2]]
-    return np.interp(time, times, volts)
 
 
 # ------------------------------------------------------------------------------
@@ -55,41 +48,22 @@ def test_clock_crosses_midpoint_at_edges(swing):
 # One run, from made-up waveforms
 # ------------------------------------------------------------------------------
 
-def made_run(skews, decisions, pulse=300 * PS, period=1e-9, late=0.0, swing=0.3):
-    """A Run whose latch moves to each decision over 100 ps, from 50 ps after its strobe.
-
-    late delays the move of the last cycle.
-    """
-    time = np.arange(0.0, 2.7e-9, 1 * PS)
-    edges_a = [60 * PS + index * period for index in range(len(skews))]
-    edges_b = [edge + skew for edge, skew in zip(edges_a, skews)]
-    waves = {
-        "v(a)": pwl_wave(bench.clock(edges_a, period, 0.4), time),
-        "v(b)": pwl_wave(bench.clock(edges_b, period, 0.4), time),
-    }
-    difference = np.full(time.shape, swing)
-    strobe = np.full(time.shape, -0.3)
-    for index, (edge, decision) in enumerate(zip(edges_b, decisions)):
-        target = swing if decision else -swing
-        start = edge + 50 * PS + (late if index == len(edges_b) - 1 else 0.0)
-        share = np.clip((time - start) / (100 * PS), 0.0, 1.0)
-        difference = difference * (1.0 - share) + target * share
-        strobe = np.where((time >= edge + 20 * PS) & (time < edge + 20 * PS + pulse), 0.3, strobe)
-    waves["v(xdet.qp)"] = VDD - 0.15 + difference / 2
-    waves["v(xdet.qn)"] = VDD - 0.15 - difference / 2
-    waves["v(xdet.stp)"] = VDD - 0.15 + strobe / 2
-    waves["v(xdet.stn)"] = VDD - 0.15 - strobe / 2
-    return bench.Run(time, waves, list(skews), edges_a, edges_b, period, LEVEL)
-
-
 def test_run_reads_decisions_and_edges():
     skews = bench.vernier(2 * PS)
     run = made_run(skews, (1, 1, 0))
     assert [run.decision(cycle) for cycle in range(3)] == [1, 1, 0]
+    assert run.read() == pytest.approx(-SWINGS[0], abs=1e-6)
     assert run.pin_skews == pytest.approx(list(skews), abs=0.01 * PS)
     assert abs(run.pin_offset) < 0.01 * PS
     rise, fall = run.pulse()
     assert fall - rise == pytest.approx(300 * PS, abs=1.5 * PS)
+
+
+def test_pin_offset_is_pad_skew_minus_source_skew():
+    run = made_run(bench.vernier(2 * PS), (1, 1, 0), delays=(1.5 * PS, 4.0 * PS))
+    assert run.pin_offset == pytest.approx(+2.5 * PS, abs=0.01 * PS)
+    run = made_run(bench.vernier(2 * PS), (1, 1, 0), delays=(4.0 * PS, 1.5 * PS))
+    assert run.pin_offset == pytest.approx(-2.5 * PS, abs=0.01 * PS)
 
 
 def test_swing_ratio_uses_earlier_hold():
@@ -97,10 +71,56 @@ def test_swing_ratio_uses_earlier_hold():
     assert run.swing_ratio() == pytest.approx(1.0, rel=1e-6)
 
 
+def test_settled_swing_comes_from_a_cycle_that_decided_alike():
+    # the cycle right before decided the other way, with a larger swing
+    run = made_run(bench.vernier(0.0), (0, 1, 0))
+    assert run.swing_ratio() == pytest.approx(1.0, rel=1e-6)
+    run = made_run(bench.vernier(0.0), (1, 0, 1))
+    assert run.swing_ratio() == pytest.approx(1.0, rel=1e-6)
+
+
+def test_settled_swing_of_the_other_sign_without_an_alike_cycle():
+    run = made_run(bench.vernier(0.0), (1, 1, 0))
+    assert run.swing_ratio() == pytest.approx(SWINGS[0] / SWINGS[1], rel=1e-6)
+
+
 def test_late_decision_is_short_of_swing():
-    run = made_run(bench.vernier(0.0), (1, 1, 0), late=300 * PS)
-    assert run.swing_ratio() < bench.FULL_SWING
-    assert made_run(bench.vernier(0.0), (1, 1, 0)).swing_ratio() > bench.FULL_SWING
+    # crosses zero 390 ps after the strobing edge, -0.05 V at 400 ps, full swing at 430 ps
+    run = made_run(bench.vernier(0.0), (0, 1, 0), late=280 * PS)
+    assert run.decision() == 0
+    assert run.swing_ratio() == pytest.approx(0.05 / SWINGS[0], abs=0.005)
+    assert made_run(bench.vernier(0.0), (0, 1, 0)).swing_ratio() > bench.FULL_SWING
+
+
+def test_sign_change_in_the_hold_window_is_a_fault():
+    run = made_run(bench.vernier(0.0), (1, 1, 0), late=320 * PS)
+    with pytest.raises(MeasureError, match="changes sign"):
+        run.decision()
+
+
+def test_held_output_sees_a_dip_that_one_instant_misses():
+    edge = bench.LEAD + 2e-9
+    dip = (edge + 700 * PS, 100 * PS, 0.8)
+    run = made_run(bench.vernier(0.0), (1, 1, 1), dips=[dip])
+    assert run.read() == pytest.approx(0.2 * SWINGS[1], abs=1e-3)
+    assert run.decision() == 1
+    assert run.swing_ratio() == pytest.approx(0.2, abs=0.01)
+    untouched = value_at(run.time, run.difference, edge + bench.READ_DELAY)
+    assert untouched == pytest.approx(SWINGS[1], abs=1e-6)
+
+
+def test_held_output_of_an_earlier_cycle_ends_at_the_next_edge():
+    edge = bench.LEAD + 1e-9
+    dip = (edge + 990 * PS, 20 * PS, 0.5)
+    run = made_run(bench.vernier(0.0), (1, 1, 1), dips=[dip])
+    assert run.read(1) == pytest.approx(0.5 * SWINGS[1], abs=0.02)
+    assert run.read(0) == pytest.approx(SWINGS[1], abs=1e-6)
+
+
+def test_run_that_ends_before_the_next_edge_fails():
+    run = made_run(bench.vernier(0.0), (1, 1, 1), tail=600 * PS)
+    with pytest.raises(MeasureError, match="outside the run"):
+        run.read()
 
 
 def test_pulse_into_next_edge_leaves_no_hold():
@@ -113,6 +133,40 @@ def test_first_cycle_has_no_swing():
     run = made_run(bench.vernier(0.0), (1, 1, 1))
     with pytest.raises(MeasureError, match="first cycle"):
         run.swing_ratio(0)
+
+
+# ------------------------------------------------------------------------------
+# Hold dip
+# ------------------------------------------------------------------------------
+
+def test_hold_dip_covers_the_whole_cycle():
+    # a dip 80 ps after the strobing edge, which the held read does not see
+    edge = bench.LEAD + 2e-9
+    run = made_run(bench.vernier(0.0), (1, 1, 1), dips=[(edge + 80 * PS, 60 * PS, 0.7)])
+    assert run.read() == pytest.approx(SWINGS[1], abs=1e-6)
+    assert run.hold_dip() == pytest.approx(0.3 * SWINGS[1], abs=1e-3)
+
+
+def test_hold_dip_needs_an_alike_decision():
+    run = made_run(bench.vernier(0.0), (1, 1, 0))
+    with pytest.raises(MeasureError, match="decided unlike"):
+        run.hold_dip()
+    with pytest.raises(MeasureError, match="first cycle"):
+        run.hold_dip(0)
+
+
+def test_hold_dip_min_takes_runs_with_alike_last_cycles():
+    edge = bench.LEAD + 2e-9
+    runs = [
+        made_run(bench.vernier(0.0), (1, 1, 1), dips=[(edge + 80 * PS, 60 * PS, 0.5)]),
+        made_run(bench.vernier(0.0), (0, 0, 0), dips=[(edge + 80 * PS, 60 * PS, 0.4)]),
+        # changes its decision, so its deeper dip does not count
+        made_run(bench.vernier(0.0), (1, 1, 0), dips=[(edge + 600 * PS, 60 * PS, 0.9)]),
+    ]
+    assert bench.hold_dip_min(runs) == pytest.approx(min(0.5 * SWINGS[1], 0.6 * SWINGS[0]),
+                                                     abs=1e-3)
+    with pytest.raises(MeasureError, match="no run decided alike"):
+        bench.hold_dip_min(runs[2:])
 
 
 # ------------------------------------------------------------------------------
@@ -161,6 +215,25 @@ def test_deck_names_cells_and_loads(signoff):
     assert min(abs(point - end) for point in breakpoints) >= bench.STOP_CLEARANCE - 1e-15
 
 
+@pytest.mark.parametrize("period", [1e-9, 1e-9 / 1.5])
+def test_run_reaches_past_the_next_strobing_edge(signoff, monkeypatch, period):
+    test_bench = bench.Bench("threshold")
+    test_bench.start_values = signoff / "start.inc"
+    decks = []
+
+    def run_ngspice(deck, folder, name, outputs):
+        decks.append(deck)
+        raise MeasureError("deck written")
+
+    monkeypatch.setattr(bench, "run_ngspice", run_ngspice)
+    with pytest.raises(MeasureError, match="deck written"):
+        test_bench.run(bench.vernier(0.0), period=period)
+    end = float(re.search(r"(?m)^\.tran \S+ (\S+)", decks[0])[1])
+    last_strobe = bench.LEAD + 2 * period
+    assert end >= last_strobe + period + bench.TAIL - 1e-15
+    assert end < last_strobe + period + bench.TAIL + 2 * bench.STOP_CLEARANCE
+
+
 def test_stop_time_keeps_clear_of_breakpoints():
     assert bench.stop_time(1e-9, [0.5e-9, 1.5e-9]) == pytest.approx(1e-9, abs=1e-18)
     moved = bench.stop_time(1e-9, [1e-9, 1e-9 + 4 * PS, 2e-9])
@@ -194,6 +267,16 @@ def test_threshold_search_counts_runs(signoff, threshold):
     assert found.value == pytest.approx(threshold + 0.02 * PS, abs=found.resolution / 2)
 
 
+def test_threshold_moves_by_the_mean_pin_offset():
+    search = SimpleNamespace(low=-0.5 * PS, high=0.5 * PS, estimate=0.0, width=1 * PS)
+    runs = {search.low: SimpleNamespace(pin_offset=0.30 * PS),
+            search.high: SimpleNamespace(pin_offset=0.10 * PS),
+            -4 * PS: SimpleNamespace(pin_offset=5.0 * PS)}
+    found = bench.Threshold(search, runs)
+    assert found.value == pytest.approx(0.20 * PS, abs=1e-18)
+    assert found.resolution == pytest.approx(1 * PS)
+
+
 def test_threshold_outside_bracket_fails(signoff):
     test_bench = bench.Bench("threshold")
     test_bench.run = lambda skews, label="", **conditions: FakeRun(skews[-1], 20 * PS)
@@ -202,7 +285,7 @@ def test_threshold_outside_bracket_fails(signoff):
 
 
 def test_pulse_start_without_its_end():
-    run = made_run(bench.vernier(0.0), (1, 1, 1), pulse=700 * PS)
+    run = made_run(bench.vernier(0.0), (1, 1, 1), pulse=700 * PS, tail=600 * PS)
     assert run.pulse_start() == pytest.approx(run.strobes[-1] + 20 * PS, abs=1.5 * PS)
     with pytest.raises(MeasureError, match="no falling crossing"):
         run.pulse()
@@ -239,3 +322,20 @@ def test_last_values_of_a_rawfile():
 def test_rawfile_cut_short_fails():
     with pytest.raises(MeasureError):
         bench.last_values(RAW[:-40])
+
+
+# ------------------------------------------------------------------------------
+# Which detector a bench simulates
+# ------------------------------------------------------------------------------
+
+def test_flat_detector_is_extracted():
+    assert bench.detector_is_extracted((CASES / "cells.spice").read_text())
+
+
+def test_detector_of_leaf_cells_is_the_schematic():
+    assert not bench.detector_is_extracted((CASES / "detector_schematic.spice").read_text())
+
+
+def test_netlist_without_detector_fails():
+    with pytest.raises(MeasureError, match="no detector"):
+        bench.detector_is_extracted((CASES / "cells_partial.spice").read_text())

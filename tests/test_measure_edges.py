@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from measure import (CrossingError, MeasureError, clock_to_q, crossings,
-                     nearest_crossing, settled_swing, skew, swing_ratio, value_at)
+from measure import (CrossingError, MeasureError, clock_to_q, crossings, held_value,
+                     least_magnitude, nearest_crossing, settled_swing, skew, swing_ratio,
+                     value_at)
 
 PS = 1e-12
 NS = 1e-9
@@ -156,3 +157,34 @@ def test_unsettled_window_raises():
 def test_value_outside_run_raises():
     with pytest.raises(MeasureError, match="outside the run"):
         value_at(TIME, np.zeros_like(TIME), TIME[-1] + 1 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Held value and dip
+# ------------------------------------------------------------------------------
+
+def test_held_value_keeps_its_sign():
+    wave = step(2.0 * NS, 0.0, -0.3) + step(2.6 * NS, 0.0, 0.2)
+    assert held_value(TIME, wave, (2.2 * NS, 2.5 * NS)) == pytest.approx(-0.3, abs=1e-9)
+    assert held_value(TIME, wave, (2.2 * NS, 2.61 * NS)) == pytest.approx(-0.3 + 0.2 * 2 / 3, rel=1e-6)
+
+
+def test_held_value_sign_change_raises():
+    wave = step(2.0 * NS, -0.15, 0.15)
+    with pytest.raises(MeasureError, match="changes sign near"):
+        held_value(TIME, wave, (1.9 * NS, 2.2 * NS))
+
+
+def test_least_magnitude_of_a_dip():
+    wave = 0.3 - step(2.0 * NS, 0.0, 0.25, edge=100 * PS) + step(2.2 * NS, 0.0, 0.25, edge=100 * PS)
+    assert least_magnitude(TIME, wave, (1.5 * NS, 2.5 * NS)) == pytest.approx(0.05, abs=1e-9)
+    assert least_magnitude(TIME, -wave, (1.5 * NS, 2.5 * NS)) == pytest.approx(0.05, abs=1e-9)
+    assert least_magnitude(TIME, wave, (1.5 * NS, 1.9 * NS)) == pytest.approx(0.3, abs=1e-9)
+    assert least_magnitude(TIME, wave - 0.1, (1.5 * NS, 2.5 * NS)) == 0.0
+
+
+def test_window_outside_the_run_raises():
+    with pytest.raises(MeasureError, match="hold window"):
+        held_value(TIME, np.ones_like(TIME), (TIME[-1] - 1 * PS, TIME[-1] + 1 * PS))
+    with pytest.raises(ValueError, match="empty"):
+        least_magnitude(TIME, np.ones_like(TIME), (2 * NS, 2 * NS))

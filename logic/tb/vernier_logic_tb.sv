@@ -18,11 +18,20 @@ module vernier_logic_tb;
     localparam int      BEAT       = 101;
     localparam realtime CLK_PERIOD = 990.099;
 
-    localparam int     K            = 4;
-    localparam int     DONE_LATENCY = 12;
-    localparam int     TIMEOUT      = 303;
-    localparam int     LONGEST_RUN  = 2 * BEAT + DONE_LATENCY;
-    localparam longint EDGE_LIMIT   = 4_000_000;
+    localparam int     K             = 4;
+    localparam int     HOLDOFF       = 8;
+    localparam int     TIMEOUT       = 303;
+    localparam int     CLEAR_LATENCY = 3;
+    localparam int     DONE_LATENCY  = 8;
+    localparam int     FULL_LATENCY  = 110;
+    localparam int     LONGEST_RUN   = 2 * BEAT + DONE_LATENCY;
+    localparam longint EDGE_LIMIT    = 4_000_000;
+    localparam longint NO_FALL       = -1000;
+
+    // Expected outcomes
+    localparam int VALID    = 0;
+    localparam int NO_COUNT = 1;
+    localparam int NO_STOP  = 2;
 
     // Beat modes
     localparam int NORMAL     = 0;
@@ -150,9 +159,14 @@ module vernier_logic_tb;
     // ==========================================================================
     logic   clock_run      = 1'b0;
     longint edge_index     = 0;
-    longint d1_fall_edge   = -1;
+    longint d1_fall_edge   = NO_FALL;
+    longint d2_fall_edge   = NO_FALL;
+    longint d2_begin_edge  = NO_FALL;
+    longint count_open     = 0;
     int     d1_high_run    = 0;
+    int     d2_high_run    = 0;
     longint done_rise_edge = -1;
+    longint done_fall_edge = -1;
     int     done_falls     = 0;
 
     always begin
@@ -160,12 +174,23 @@ module vernier_logic_tb;
         if (clock_run) CLK = ~CLK;
     end
 
+    // A fall counts as accepted on the edge that samples its first low value,
+    // after K high samples and more than HOLDOFF edges after the last one.
+    function automatic bit accepted(logic beat, int high_run, longint last_fall);
+        accepted = beat === 1'b0 && high_run >= K && edge_index - last_fall > HOLDOFF;
+    endfunction
+
     // The logic captures at edge k the decision made at edge k-1, which the
     // model drives half a period after that edge.
     always @(posedge CLK) begin
         edge_index = edge_index + 1;
-        if (D1 === 1'b0 && d1_high_run >= K) d1_fall_edge = edge_index;
+        if (accepted(D1, d1_high_run, d1_fall_edge)) d1_fall_edge = edge_index;
+        if (accepted(D2, d2_high_run, d2_fall_edge)) begin
+            if (d2_begin_edge < count_open) d2_begin_edge = edge_index;
+            d2_fall_edge = edge_index;
+        end
         d1_high_run = (D1 === 1'b1) ? d1_high_run + 1 : 0;
+        d2_high_run = (D2 === 1'b1) ? d2_high_run + 1 : 0;
         if (edge_index > EDGE_LIMIT) begin
             failed++;
             $display("FAIL watchdog: %0d edges without finishing", EDGE_LIMIT);
@@ -178,7 +203,11 @@ module vernier_logic_tb;
     end
 
     always @(posedge DONE) done_rise_edge = edge_index;
-    always @(negedge DONE) done_falls++;
+
+    always @(negedge DONE) begin
+        done_fall_edge = edge_index;
+        done_falls++;
+    end
 
     // ==========================================================================
     // Helpers
@@ -231,11 +260,11 @@ module vernier_logic_tb;
 
     // One measurement with START first sampled at edge m. The outputs are
     // then watched for hold cycles with START high and a few with it low.
-    task automatic measure(input string name, input int phase, input bit expect_error,
+    task automatic measure(input string name, input int phase, input int outcome,
                            input int longest, input int hold = 16);
         longint m, rise;
         int     expected_n, falls;
-        logic   expected_pol;
+        logic   expected_pol, done_before;
         logic [9:0] result;
         string  tag;
 
@@ -246,10 +275,16 @@ module vernier_logic_tb;
         m = start_edge(phase);
         wait (edge_index >= m - 1);
         #(CLK_PERIOD / 2);
+        done_before = DONE;
+        count_open  = m + 2;
         START = 1'b1;
 
         wait_edges(4);
         check(DONE === 1'b0 && ERR === 1'b0, {tag, ": START did not clear DONE and ERR"});
+        if (done_before === 1'b1)
+            check(done_fall_edge - m == CLEAR_LATENCY,
+                  $sformatf("%s: DONE cleared %0d edges after START, expected %0d", tag,
+                            done_fall_edge - m, CLEAR_LATENCY));
 
         wait (done_rise_edge > m || edge_index >= m + TIMEOUT + 2 * DONE_LATENCY);
         #1;
@@ -264,16 +299,29 @@ module vernier_logic_tb;
         check(rise - m <= longest,
               $sformatf("%s: DONE %0d cycles after START, limit %0d", tag, rise - m, longest));
 
-        if (expect_error) begin
-            check(ERR === 1'b1, $sformatf("%s: ERR = %b, expected 1", tag, ERR));
-            check(known({N, POL, DONE, ERR}), $sformatf("%s: N = %b, POL = %b unknown", tag, N, POL));
-        end else begin
-            check(ERR === 1'b0, $sformatf("%s: ERR = %b, expected 0", tag, ERR));
-            check(N === 7'(expected_n), $sformatf("%s: N = %0d, expected %0d", tag, N, expected_n));
-            check(POL === expected_pol, $sformatf("%s: POL = %b, expected %b", tag, POL, expected_pol));
-            check(d1_fall_edge > m && rise - d1_fall_edge <= DONE_LATENCY,
-                  $sformatf("%s: DONE %0d cycles after the D1 fall", tag, rise - d1_fall_edge));
-        end
+        case (outcome)
+            VALID: begin
+                check(ERR === 1'b0, $sformatf("%s: ERR = %b, expected 0", tag, ERR));
+                check(N === 7'(expected_n), $sformatf("%s: N = %0d, expected %0d", tag, N, expected_n));
+                check(POL === expected_pol, $sformatf("%s: POL = %b, expected %b", tag, POL, expected_pol));
+                check(d1_fall_edge > m && rise - d1_fall_edge == DONE_LATENCY,
+                      $sformatf("%s: DONE %0d edges after the D1 fall, expected %0d", tag,
+                                rise - d1_fall_edge, DONE_LATENCY));
+            end
+            NO_COUNT: begin
+                check(ERR === 1'b1, $sformatf("%s: ERR = %b, expected 1", tag, ERR));
+                check(known({N, POL, DONE, ERR}), $sformatf("%s: N = %b, POL = %b unknown", tag, N, POL));
+                check(rise - m == TIMEOUT, $sformatf("%s: DONE %0d edges after START, expected %0d",
+                                                     tag, rise - m, TIMEOUT));
+            end
+            NO_STOP: begin
+                check(ERR === 1'b1, $sformatf("%s: ERR = %b, expected 1", tag, ERR));
+                check(known({N, POL, DONE, ERR}), $sformatf("%s: N = %b, POL = %b unknown", tag, N, POL));
+                check(d2_begin_edge >= count_open && rise - d2_begin_edge == FULL_LATENCY,
+                      $sformatf("%s: DONE %0d edges after the D2 fall, expected %0d", tag,
+                                rise - d2_begin_edge, FULL_LATENCY));
+            end
+        endcase
 
         // Hold until the next START
         result = {ERR, DONE, POL, N};
@@ -296,7 +344,7 @@ module vernier_logic_tb;
             phase     = int'(wrap(edge_index + 6 - fall_edge, BEAT));
             while (covered[phase]) phase = (phase + 1) % BEAT;
             covered[phase] = 1'b1;
-            measure(name, phase, 1'b0, LONGEST_RUN);
+            measure(name, phase, VALID, LONGEST_RUN);
         end
     endtask
 
@@ -373,11 +421,11 @@ module vernier_logic_tb;
 
         // Result held while further beats pass
         set_case(200 * PS,  300, 0, 0, 0);
-        measure("hold over three beats", 0, 1'b0, LONGEST_RUN, 3 * BEAT);
+        measure("hold over three beats", 0, VALID, LONGEST_RUN, 3 * BEAT);
 
         // START with K-1 high samples of D2 left, N = 100
         set_case(-STEP,     500, 0, 0, 0);
-        measure("K-1 samples before D2 falls", BEAT - (K - 1), 1'b0, (K - 1) + 100 + DONE_LATENCY);
+        measure("K-1 samples before D2 falls", BEAT - (K - 1), VALID, (K - 1) + 100 + DONE_LATENCY);
 
         // Missing beats
         for (int beat = 1; beat <= 2; beat++) begin
@@ -386,15 +434,15 @@ module vernier_logic_tb;
                 if (beat == 1) mode1 = mode; else mode2 = mode;
                 for (int phase = 0; phase < BEAT; phase += 25)
                     measure($sformatf("D%0d stuck %s", beat, mode == STUCK_LOW ? "low" : "high"),
-                            phase, 1'b1, TIMEOUT);
+                            phase, beat == 1 ? NO_STOP : NO_COUNT, TIMEOUT);
             end
         end
 
         // Reset with the clock stopped after a result
         set_case(200 * PS, 300, 0, 0, 0);
-        measure("before reset", 0, 1'b0, LONGEST_RUN);
+        measure("before reset", 0, VALID, LONGEST_RUN);
         START = 1'b1;
-        wait_edges(2 * BEAT + DONE_LATENCY);
+        wait_edges(LONGEST_RUN + 1);
         check(DONE === 1'b1 && N === 7'd20, "before reset: no result to clear");
         clock_run = 1'b0;
         #(3 * CLK_PERIOD);

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# whole.py    Whole vernier run from supply-ramp start values
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from detector_bench import detector_is_extracted, last_values  # noqa: E402
+from measure import MeasureError, run_ngspice  # noqa: E402
+
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# The tail gates put about 80 pF on VBN, which settles with a 6 ns time constant, so a
+# run that starts from zero spends 25 ns at the full time resolution before it can count.
+# A ramp with static inputs and long steps reaches the same state at a tenth of the cost,
+# and the counting run holds every node at that state while its operating point is solved.
+RAMP = """whole start values
+.include {header}
+.include {netlist}
+{cells}
+.include {stdcell}
+vcc     vcc    0      pwl(0 0 5n {{vdd}})
+vddl    vddl   0      pwl(0 0 5n {{vddl}})
+bvth    vth    0      v = v(vcc)*(1 - 0.5/{{vdd}})
+ibias   vcc    ib     pwl(0 0 0.2n 100u)
+bs1     s1     0      v = v(vcc)*(1 - 0.9/{{vdd}})
+bs2     s2     0      v = v(vcc)*(1 - 0.9/{{vdd}})
+brf     rf     0      v = v(vcc)*(1 - 0.9/{{vdd}})
+xv      s1 s2 rf vth ib d1 d2 d3 clk vcc vddl 0 vernier
+xff1    ff1q ff1qn clk d1 vddl vddl 0 sg13g2_dfrbp_1
+xff2    ff2q ff2qn clk d2 vddl vddl 0 sg13g2_dfrbp_1
+xff3    ff3q ff3qn clk d3 vddl vddl 0 sg13g2_dfrbp_1
+xclkbuf clkbuf clk vddl 0 sg13g2_buf_8
+.option method=gear reltol=1e-3 klu
+.control
+tran 50p 45n uic
+set filetype=ascii
+write ramp.raw
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        skew_ps = float(os.environ["SIGNOFF_SKEW_PS"])
+        stdcell = os.path.join(os.environ["PDK_ROOT"], STDCELL)
+    except KeyError as error:
+        raise MeasureError(f"environment variable {error.args[0]} is not set") from None
+    cells = f".include {ROOT}/cells/vernier.spice"
+    extracted = detector_is_extracted(Path(netlist).read_text())
+    print(f"detector_extracted = {int(extracted)}", flush=True)
+    stress = os.path.join(ROOT, "build", "benches", "vce_drawn" if extracted else "vce")
+
+    # start values
+    run_ngspice(RAMP.format(header=header, netlist=netlist, cells=cells, stdcell=stdcell),
+                folder, "ramp", outputs=["ramp.raw"])
+    values = last_values((folder / "ramp.raw").read_text())
+    (folder / "ramp.raw").unlink()
+    (folder / "start.inc").write_text("".join(f".ic v({node})={value:.6g}\n"
+                                              for node, value in values.items()))
+
+    # counting run
+    deck = Path(ROOT, "benches", "whole.sp").read_text().replace("@ROOT@", ROOT)
+    deck = deck.replace("@VCE@", stress)
+    logic = Path(ROOT, "benches", "logic_cosim.inc").read_text().replace("$ROOT", ROOT)
+    deck = deck.replace("@LOGIC@", logic)
+    title, body = deck.split("\n", 1)
+    deck = (f"{title}\n.include {header}\n.include {netlist}\n{cells}\n.include {stdcell}\n"
+            f".include start.inc\n.param skew_ps = {skew_ps:g}\n{body}")
+    run_ngspice(deck, folder, "run", outputs=["whole.txt"])
+
+    # figures
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "whole_post.py")],
+                          check=False)
+    if post.returncode != 0:
+        raise MeasureError(f"whole_post.py exited with code {post.returncode}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as fault:
+        sys.exit(f"whole.py: {fault}")

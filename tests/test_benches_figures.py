@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------------------
+# test_benches_figures.py    Figures of the detector benches on made-up runs
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import clkq  # noqa: E402
+import detector_bench as bench  # noqa: E402
+import span  # noqa: E402
+import speed  # noqa: E402
+import walk  # noqa: E402
+from latch_runs import SWINGS, FakeBench, printed  # noqa: E402
+
+PS = 1e-12
+CENTER = 0.3 * PS
+
+
+# ------------------------------------------------------------------------------
+# Span
+# ------------------------------------------------------------------------------
+
+def test_span_figures(monkeypatch, capsys):
+    # full swing 2 ps below the threshold and 4 ps above it
+    widths = (2 * PS, 4 * PS)
+    fake = FakeBench(CENTER, widths=widths, swings=(0.3, 0.3))
+    monkeypatch.setattr(span, "gain", lambda threshold: 26.0)
+    monkeypatch.setattr(span, "noise_span", lambda bench: 0.2 * PS)
+    span.measure(fake)
+    figures = printed(capsys.readouterr().out)
+
+    resolution = span.SIDE_REACH / 2**span.SIDE_STEPS
+    assert figures["threshold_ps"] == pytest.approx(CENTER / PS, abs=0.04)
+    assert figures["decision_span_ps"] == pytest.approx(
+        span.FULL_SWING * (widths[0] + widths[1]) / PS, abs=resolution / PS)
+    assert figures["pulse_width_ps"] == pytest.approx(300, abs=1.5)
+
+    # the deepest dip is in the run just above the threshold
+    above = fake.found.search.high - CENTER
+    assert figures["hold_dip_min_v"] == pytest.approx(0.3 * above / widths[1], abs=2e-4)
+
+
+def test_decision_span_of_unequal_sides():
+    widths = (1 * PS, 3 * PS)
+    fake = FakeBench(CENTER, widths=widths, swings=(0.3, 0.3))
+    threshold = fake.threshold()
+    found, note = span.decision_span(fake, threshold)
+    resolution = span.SIDE_REACH / 2**span.SIDE_STEPS
+    assert note is None
+    assert found == pytest.approx(span.FULL_SWING * (widths[0] + widths[1]), abs=resolution)
+
+
+def test_decision_span_limited_on_both_sides():
+    fake = FakeBench(CENTER, widths=(0.001 * PS, 0.001 * PS), swings=(0.3, 0.3))
+    threshold = fake.threshold()
+    found, note = span.decision_span(fake, threshold)
+    assert found == pytest.approx(threshold.resolution, abs=1e-18)
+    assert "below the search resolution" in note
+
+
+# ------------------------------------------------------------------------------
+# Clock-to-Q
+# ------------------------------------------------------------------------------
+
+# latest move of each case; the zero crossing then comes 50 ps plus 40 ps (rise)
+# or 60 ps (fall) later, with the swings of latch_runs
+LATES = {"rise_1": 200 * PS, "fall_1": 10 * PS, "rise_9p9": 50 * PS, "fall_9p9": 100 * PS}
+
+
+def expected_delay(label):
+    share = SWINGS[0] if label.startswith("rise") else SWINGS[1]
+    return 50 * PS + LATES[label] + 100 * PS * share / sum(SWINGS)
+
+
+def test_clock_to_q_worst_is_the_longest(capsys):
+    fake = FakeBench(CENTER, lates=LATES)
+    clkq.measure(fake)
+    figures = printed(capsys.readouterr().out)
+    for label in clkq.CASES:
+        assert figures[f"clock_to_q_{label}_ps"] == pytest.approx(expected_delay(label) / PS, abs=0.5)
+    longest = max(expected_delay(label) for label in clkq.CASES)
+    assert figures["clock_to_q_ps"] == pytest.approx(longest / PS, abs=0.5)
+
+
+def test_clock_to_q_wrong_decision_fails():
+    fake = FakeBench(CENTER + 5 * PS)
+    with pytest.raises(bench.MeasureError, match="decided"):
+        clkq.delay(fake, CENTER, "rise_1", clkq.CASES["rise_1"])
+
+
+# ------------------------------------------------------------------------------
+# Speed
+# ------------------------------------------------------------------------------
+
+def test_speed_figures_and_hold_dip(capsys):
+    # a dip 80 ps after the last strobing edge, which the held read never sees
+    fake = FakeBench(CENTER, swings=(0.3, 0.3), dips={"speed +10 ps": [(80 * PS, 60 * PS, 0.6)]})
+    speed.measure(fake)
+    figures = printed(capsys.readouterr().out)
+    assert figures["wrong_decisions"] == 0
+    assert figures["least_swing_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["hold_dip_min_v"] == pytest.approx(0.4 * 0.3, abs=1e-4)
+
+
+def test_speed_counts_a_short_swing_as_wrong(capsys):
+    # the decision at -2 ps comes 260 ps late, so it holds only half its swing
+    fake = FakeBench(CENTER, swings=(0.3, 0.3), lates={"speed -2 ps": 260 * PS})
+    speed.measure(fake)
+    figures = printed(capsys.readouterr().out)
+    assert figures["wrong_decisions"] == 1
+    assert figures["least_swing_ratio"] == pytest.approx(0.8, abs=1e-3)
+    assert any("wrong decision at -2 ps" in note for note in fake.notes)
+
+
+# ------------------------------------------------------------------------------
+# Walk
+# ------------------------------------------------------------------------------
+
+class WalkRun:
+    def __init__(self, skew, threshold):
+        self.skew = skew
+        self.threshold = threshold
+        self.pin_offset = 0.0
+
+    def decision(self):
+        return int(self.skew > self.threshold)
+
+
+class WalkBench:
+    """Threshold that follows a decision taken after the window's middle.
+
+    A decision at a time e after the crossing of B sees A-B = 0 at a skew of
+    e * (swing_b / swing_a - 1). The two inputs get different instants here.
+    """
+
+    threshold = bench.Bench.threshold
+
+    def __init__(self, center, instant_a, instant_b):
+        self.center = center
+        self.instant_a = instant_a
+        self.instant_b = instant_b
+        self.runs = 0
+
+    def run(self, skews, swing_a=0.4, swing_b=0.4, label=""):
+        self.runs += 1
+        threshold = (self.center + self.instant_a * (0.4 / swing_a - 1)
+                     + self.instant_b * (swing_b / 0.4 - 1))
+        return WalkRun(skews[-1], threshold)
+
+
+def test_walk_figures_from_both_inputs(capsys):
+    fake = WalkBench(1 * PS, 3 * PS, -2 * PS)
+    walk.measure(fake)
+    figures = printed(capsys.readouterr().out)
+    assert figures["threshold_200mv_ps"] == pytest.approx(4.0, abs=0.1)
+    assert figures["threshold_800mv_ps"] == pytest.approx(-0.5, abs=0.1)
+    assert figures["threshold_200mv_b_ps"] == pytest.approx(2.0, abs=0.1)
+    assert figures["threshold_800mv_b_ps"] == pytest.approx(-1.0, abs=0.1)
+    assert figures["threshold_shift_ps"] == pytest.approx(5.0, abs=0.1)
+    assert figures["decision_instant_error_ps"] == pytest.approx(3.0, abs=0.1)
+    assert figures["decision_instant_error_b_ps"] == pytest.approx(-2.0, abs=0.1)
+    assert fake.runs == (2 + bench.STEPS) + sum(2 + steps for *_, steps in walk.SEARCHES)
+
+
+def test_walk_arithmetic():
+    thresholds = {("a", 0.4): 1.0, ("a", 0.2): 7.0, ("a", 0.8): -2.0,
+                  ("b", 0.2): 0.5, ("b", 0.8): 2.0}
+    figures = walk.walk_figures(thresholds)
+    assert figures["threshold_shift"] == pytest.approx(9.0)
+    assert figures["decision_instant_error"] == pytest.approx(6.0)
+    assert figures["decision_instant_error_b"] == pytest.approx(1.0)
+
+
+def test_walk_shift_includes_the_b_searches():
+    thresholds = {("a", 0.4): 1.0, ("a", 0.2): 2.0, ("a", 0.8): 0.5,
+                  ("b", 0.2): -3.0, ("b", 0.8): 6.0}
+    assert walk.walk_figures(thresholds)["threshold_shift"] == pytest.approx(9.0)
+
+
+# ------------------------------------------------------------------------------
+# Pin offset
+# ------------------------------------------------------------------------------
+
+def test_threshold_at_the_pins_uses_both_bracket_runs():
+    search = SimpleNamespace(low=-0.5 * PS, high=0.5 * PS, estimate=0.0, width=1 * PS)
+    runs = {search.low: SimpleNamespace(pin_offset=-0.10 * PS),
+            search.high: SimpleNamespace(pin_offset=0.50 * PS)}
+    assert bench.Threshold(search, runs).value == pytest.approx(0.20 * PS, abs=1e-18)

@@ -65,13 +65,14 @@ The parameters of `vernier_logic` are listed below.
 
 The latencies below are counted in CLK edges and hold for the defaults.
 
-| Event                                                        | Edges           |
-|--------------------------------------------------------------|-----------------|
-| START sampled to DONE and ERR cleared                        | 3               |
-| START sampled to the first D2 fall that can begin the count  | 2 or more       |
-| stopping D1 fall sampled to DONE rising                      | 8               |
-| START sampled to DONE with ERR, no D2 fall                   | 303             |
-| START sampled to DONE, longest valid count (N = 100)         | 210             |
+| Event                                                              | Edges           |
+|--------------------------------------------------------------------|-----------------|
+| START sampled to DONE and ERR cleared                              | 3               |
+| START sampled to the first D2 fall that can begin the count        | 2 or more       |
+| stopping D1 fall sampled to DONE rising                            | 8               |
+| START sampled to DONE with ERR, no D2 fall                         | 303             |
+| D2 fall that begins the count sampled to DONE with ERR, no D1 fall | 110             |
+| START sampled to DONE, longest valid count (N = 100)               | 210             |
 
 N and POL keep the last result until the next one is loaded, and DONE and ERR hold until the next START. N,
 POL and ERR are loaded one cycle before DONE rises, so N can be captured on the rising edge of DONE. RST_N
@@ -100,17 +101,19 @@ cases below, and every interval case starts once in each of the 101 phases of th
 | chatter                                | one or two extra toggles before or after a fall, each beat |
 | hold-off and high run                  | second falls that only one of the two rejects             |
 | late START                             | K-1 high samples of D2 left, N = 100                      |
-| missing beat                           | D1 or D2 stuck low or high, ERR within 303 cycles         |
+| missing beat                           | D1 or D2 stuck low or high, ERR                           |
 | reset                                  | RST_N with CLK stopped, before the first edge and after a result |
 | hold                                   | outputs held while three more beats pass                  |
 
-The testbench ends with the line `logic_tb: N passed, M failed` and lists each failed check above it. The smoke
-deck prints `smoke_n = 20`. The power figure comes from OpenSTA with its default activity and an ideal clock,
-so it leaves out the clock tree and is an estimate. The current figures are listed below.
+The clearing of DONE, the two ERR latencies and the stopping D1 fall to DONE are checked to the exact edge of
+section 4, and the longest valid count as an upper bound. The testbench ends with the line
+`logic_tb: N passed, M failed` and lists each failed check above it. The test target fails unless M is 0.
+The smoke deck prints `smoke_n = 20`. The power figure comes from OpenSTA with its default activity and an
+ideal clock, so it leaves out the clock tree and is an estimate. The current figures are listed below.
 
 | Figure                 | Value                              |
 |------------------------|------------------------------------|
-| testbench              | 23458 passed, 0 failed             |
+| testbench              | 26832 passed, 0 failed             |
 | smoke deck             | smoke_n = 20                       |
 | logic power, estimate  | 6.71 mW                            |
 | cells after synthesis  | 259, of which 116 flip-flops       |
