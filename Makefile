@@ -5,6 +5,7 @@ SHELL    := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 SIGNOFF  ?= signoff
 CONFIG   := signoff/vernier.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS    := $(wildcard cells/*.spice)
@@ -12,7 +13,7 @@ TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
 BENCHES  := threshold span clkq walk speed levels whole
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all logic layout picture demo test pytest logic-test levels-corners signoff $(BENCHES)
+.PHONY: all logic layout picture demo crossed test pytest logic-test levels-corners signoff $(BENCHES)
 
 all: logic layout build/extracted/detector_merged.spice build/benches/vce.save build/benches/vce_drawn.save
 
@@ -37,8 +38,8 @@ build/layout/detector.gds: layout/detector.py
 	$(PYTHON_EXE) layout/detector.py $@
 
 # Magic's netlist with the MOS fingers merged, the one that the benches simulate
-build/extracted/detector_merged.spice: build/layout/detector.gds layout/merge.py cells/detector.spice $(CELLS)
-	$(SIGNOFF) extract signoff/detector.toml detector
+build/extracted/detector_merged.spice: build/layout/detector.gds layout/merge.py layout/extract.toml $(CELLS)
+	$(SIGNOFF) extract layout/extract.toml detector
 	$(PYTHON) layout/merge.py build/extracted/detector.spice $@
 
 picture: build/layout/detector.gds
@@ -50,6 +51,15 @@ picture: build/layout/detector.gds
 demo: all
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200 --out build/demo
 	@grep -h '^#' build/demo/spec/whole/*/command.log
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+CROSSED := ss_cold_high,ff_hot_low,tt_hot_high,ss_passives_fast,ff_passives_slow
+
+crossed: all
+	$(SIGNOFF) sim benches/crossed.toml clkq levels whole --corner $(CROSSED) -j 3 --out build/crossed \
+	    | tee build/crossed.log
 
 # ------------------------------------------------------------------------------
 # One bench at the typical corner
@@ -82,5 +92,8 @@ signoff: all
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config | tee build/signoff_$$name.log; \
+	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
+	done

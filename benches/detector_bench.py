@@ -19,7 +19,7 @@ STEP = 9.9 * PS
 SWING = 0.4
 READ_DELAY = 400 * PS
 FULL_SWING = 0.9
-MAX_STEP = 1 * PS
+MAX_STEP = 2 * PS
 
 # first A edge, and how far the run goes past the next strobing edge after its last one
 LEAD = 60 * PS
@@ -27,6 +27,9 @@ TAIL = 20 * PS
 
 # least distance between the stop time and a source breakpoint
 STOP_CLEARANCE = 5 * PS
+
+# stop time off the grid of maximum steps after the last breakpoint
+OFF_GRID = 0.37 * MAX_STEP
 
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
@@ -78,11 +81,19 @@ def stop_time(earliest, breakpoints):
 
     A breakpoint within a few femtoseconds of the stop time makes ngspice fail
     with a timestep too small at the last point, so the stop is moved past it.
+    Steps of the maximum size after the last breakpoint can also land a few
+    yoctoseconds short of a stop time on their grid (3 of 30 samples at ss_hot),
+    so the stop is moved off that grid by a share of a step.
     """
     end = earliest
     for point in sorted(breakpoints):
         if abs(point - end) < STOP_CLEARANCE:
             end = point + STOP_CLEARANCE
+    before = [point for point in breakpoints if point < end]
+    if before:
+        steps = (end - max(before)) / MAX_STEP
+        if abs(steps - round(steps)) < 0.2:
+            end += OFF_GRID
     return float(f"{end:.6e}")
 
 
@@ -315,6 +326,7 @@ xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
         source_b = f"vb      sb     0      pwl({clock(edges_b, period, swing_b)})"
         names = " ".join(probes)
         end = stop_time(edges_b[-1] + stop, corners(edges_a, period) + corners(edges_b, period))
+        # ngspice -b runs the .tran line again after the control block unless it quits
         text = self.circuit(title, source_a, source_b) + f"""
 .option method=gear reltol=1e-4 num_threads=1 klu
 .tran {MAX_STEP:.3g} {end:.6e} 0 {MAX_STEP:.3g}
@@ -325,6 +337,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata {output} {names}
+quit
 .endc
 .end
 """

@@ -77,11 +77,16 @@ def main():
     title, body = deck.split("\n", 1)
     deck = (f"{title}\n.include {header}\n.include {netlist}\n{cells}\n.include {stdcell}\n"
             f".include start.inc\n.param skew_ps = {skew_ps:g}\n{body}")
-    run_ngspice(deck, folder, "run", outputs=["whole.txt"])
+    # The rawfile of every HBT terminal is about 50 MB, so it is removed once the
+    # figures are out, whether or not they pass.
+    try:
+        run_ngspice(deck, folder, "run", outputs=["whole.txt", "stress.raw"])
 
-    # figures
-    post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "whole_post.py")],
-                          check=False)
+        # figures
+        post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "whole_post.py")],
+                              env=dict(os.environ, HBT_MAP=f"{stress}.map"), check=False)
+    finally:
+        (folder / "stress.raw").unlink(missing_ok=True)
     if post.returncode != 0:
         raise MeasureError(f"whole_post.py exited with code {post.returncode}")
 

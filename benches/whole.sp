@@ -79,11 +79,15 @@ vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
 .option method=gear reltol=1e-3 klu
 .tran 1p {tstop} 0 2p
 
+* ngspice -b runs the .tran line once more after the control block unless the block
+* quits, which doubled every run
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata whole.txt v(clk) v(d1) v(d2) v(done) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(pol) v(err)
-.include @VCE@.control
+set filetype=binary
+write stress.raw
+quit
 .endc
 .end

@@ -5,22 +5,27 @@
 import os
 import re
 import sys
+from collections import namedtuple
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import MeasureError, crossings, load_wrdata, value_at  # noqa: E402
+from measure import MeasureError, crossings, load_rawfile, load_wrdata, value_at  # noqa: E402
 
 STEP_PS = 9.9
 RF_PERIOD = 990.099e-12
 NAMES = ["v(clk)", "v(d1)", "v(d2)", "v(done)"] + [f"v(n{k})" for k in range(7)] + ["v(pol)", "v(err)"]
 BEATS = ("v(d1)", "v(d2)")
 
-# written by the deck's measures and by benches/hbt_nodes.py
+# written by the deck's measures
 TIMES = ("t_start", "t_reset")
-STRESS = ("vce_max_v", "vce_max_index", "vbc_fwd_max_v", "vbc_fwd_max_index")
-MAP_FILE = os.path.join("build", "benches", "vce.map")
 LOGIC_FILE = os.path.join("build", "logic", "power_mw.txt")
+
+# saved by the deck, listed by benches/hbt_nodes.py in the map that whole.py names
+STRESS_FILE = "stress.raw"
+MAP_VARIABLE = "HBT_MAP"
+
+Terminals = namedtuple("Terminals", "path collector base emitter")
 
 
 def log_values(text, pattern):
@@ -103,21 +108,39 @@ def shortest_hold(changes, window):
 # Device stress
 # ------------------------------------------------------------------------------
 
-def device_paths(text):
-    """Device path of each index of a map file written by benches/hbt_nodes.py."""
-    paths = {}
-    for line in text.splitlines():
+def read_map(text, source):
+    """Path and terminal nodes of each device, in index order."""
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if len(fields) == 2 and fields[0].isdigit():
-            paths[int(fields[0])] = fields[1]
-    return paths
+        if not fields or fields[0].startswith("*"):
+            continue
+        if len(fields) != 5 or fields[0] != str(len(devices)):
+            raise MeasureError(f"{source} line {number} is not "
+                               f"'{len(devices)} device collector base emitter'")
+        devices.append(Terminals(*fields[1:]))
+    if not devices:
+        raise MeasureError(f"{source} lists no device")
+    return devices
 
 
-def device_of(paths, value):
-    index = int(round(value))
-    if index != value or index not in paths:
-        raise MeasureError(f"{MAP_FILE} has no device of index {value:g}")
-    return paths[index]
+def saved_nodes(devices):
+    return sorted({node for device in devices for node in device[1:] if node != "0"})
+
+
+def largest_stress(devices, columns):
+    """Largest Vce and forward Vbc over the run, each as (value, device path)."""
+
+    def voltage(node):
+        return 0.0 if node == "0" else columns[f"v({node})"]
+
+    largest = {}
+    for name, plus, minus in (("vce", "collector", "emitter"), ("vbc_fwd", "base", "collector")):
+        values = [np.max(voltage(getattr(device, plus)) - voltage(getattr(device, minus)))
+                  for device in devices]
+        index = int(np.argmax(values))
+        largest[name] = (float(values[index]), devices[index].path)
+    return largest
 
 
 # ------------------------------------------------------------------------------
@@ -156,14 +179,19 @@ def main():
     print(f"d_edge_max_frac = {max(fractions):.3f}")
     print(f"hold_min_ps = {shortest_hold(changes, window) * 1e12:.1f}")
 
-    # device stress from the run's maxima
-    stress = required(text, STRESS, "run.log")
-    with open(MAP_FILE) as map_file:
-        paths = device_paths(map_file.read())
-    print(f"vce_max_v = {stress['vce_max_v']:.4f}")
-    print(f"vbc_fwd_max_v = {stress['vbc_fwd_max_v']:.4f}")
-    print(f"# largest Vce at          {device_of(paths, stress['vce_max_index'])}")
-    print(f"# largest forward Vbc at  {device_of(paths, stress['vbc_fwd_max_index'])}")
+    # device stress over the run
+    map_path = os.environ.get(MAP_VARIABLE)
+    if not map_path:
+        raise MeasureError(f"environment variable {MAP_VARIABLE} names no map file")
+    with open(map_path) as map_file:
+        devices = read_map(map_file.read(), map_path)
+    _, columns = load_rawfile(os.path.join(run, STRESS_FILE),
+                              [f"v({node})" for node in saved_nodes(devices)], min_points=1000)
+    stress = largest_stress(devices, columns)
+    print(f"vce_max_v = {stress['vce'][0]:.4f}")
+    print(f"vbc_fwd_max_v = {stress['vbc_fwd'][0]:.4f}")
+    print(f"# largest Vce at          {stress['vce'][1]}")
+    print(f"# largest forward Vbc at  {stress['vbc_fwd'][1]}")
 
     # power from the run's measures
     supply = required(text, ("i_vcc", "i_vddl"), "run.log")

@@ -3,11 +3,13 @@
 * ------------------------------------------------------------------------------
 .subckt rfclk RF VTH CKP CKN VBN VR VCC VEE
 
-* followers, collector drops as in the LVC
-* A bleed keeps each collector 0.26 V below VCC while a fast falling edge cuts its
-* follower off, which would otherwise put 1.6 V across it at 800 mV swing.
-xrcr    VCC    cr     VEE    rsil w=0.5u l=47.7u           $ 660 ohm, 0.46 V on, 0.26 V off
-xrcv    VCC    cv     VEE    rsil w=0.5u l=47.7u
+* followers, collector levels as in the LVC
+* Each collector sits 0.42 V below VCC, decoupled to VCC on the RF side, so that an
+* 800 mV edge at the top of the input range turns no base-collector junction forward,
+* and a bleed keeps it low while a falling edge cuts the follower off.
+xrcr    VCC    cr     VEE    rsil w=0.5u l=43.2u           $ 600 ohm at 0.7 mA
+xrcv    VCC    cv     VEE    rsil w=0.5u l=43.2u
+xccr    cr     VCC    cap_cmim w=30u l=30u                 $ 1.35 pF
 xqr     cr     RF     rl     VEE  npn13G2
 xqv     cv     VTH    vl     VEE  npn13G2
 xbr     cr     VBN    VEE    VEE  sg13_hv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u  $ 0.4 mA bleed

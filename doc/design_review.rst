@@ -205,3 +205,125 @@ the design as built, and each that held is kept as a case of this project.
      - threshold_error_ps is taken against the extracted detector's threshold at the same corner, with
        the extracted wiring loads in the model's block parameters.
      - the model and the drawn detector (pending)
+
+3 Findings of the first-cut review
+==================================
+
+The first cut was read again by reviewers who had no part in it, one for the circuit and one for the
+tests, and its CI was run once more on a clean clone. Each finding is listed below with the fix taken
+and the bench or test that covers it. Figures named here are those of the CI run named in README.md,
+section 3, on the extracted detector unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - At the fast corner the bias follower's collector resistor, the gain2, LVC, latch and strobe loads
+       carried 1.3 to 2.6 mA in 0.5 um of rsil, over the kit's 2 mA per um.
+     - high
+     - every resistor is at least its ff_cold current over the rating wide, at the same squares; the
+       kit's PCells rate rsil and rppd by width alone, so the contact count sets no lower bound.
+     - levels bench ``rsil_current_of_rating_max`` and ``rppd_current_of_rating_max`` at every corner
+   * - 29
+     - The decision instant lay 1.5 to 7.2 ps after the window's middle, because the strobe path after
+       the gain1 replica held the pulse gate and 0.3 mA followers against gain2 alone.
+     - high
+     - the replica and its dummy are ``gain1`` instances, the master pulse gate has gain2's current,
+       loads and load, and the master's strobe followers run at 0.5 mA. They have no twin in the data
+       path, which the decision-instant figures show.
+     - walk bench ``decision_instant_error_ps`` (A's swing) and ``decision_instant_error_b_ps`` (B's
+       swing); ``amplitude_walk`` at every corner
+   * - 30
+     - An 800 mV edge drew 100 to 200 fF of charge through each LVC follower's 330 ohm collector load,
+       which put 0.50 to 0.55 V forward on its base-collector junction.
+     - medium
+     - each LVC collector sits 0.42 V below VCC and is decoupled to VCC by 3 pF, with a 0.5 mA bleed;
+       the rfclk RF follower got the same treatment after the whole bench showed 0.50 V there.
+     - whole bench ``vbc_fwd_max_v`` with its device, every corner
+   * - 31
+     - The bias follower is the one HBT whose Vce rises with VCC and temperature, and no locked corner
+       holds 100 C with 3.6 V.
+     - low
+     - none needed; its collector resistor was widened at the same resistance.
+     - levels bench ``vce_max_bias_v`` at the crossed corner tt_hot_high (doc/crossed_corners.md)
+   * - 32
+     - The decision span prints the threshold search's last step, because both bracket ends are
+       already at full swing.
+     - medium
+     - none to the row; the figure is an upper bound, and the gain at the decision and the
+       noise-limited span are printed beside it.
+     - span bench ``gain_at_decision`` and ``noise_span_est_ps`` at every corner
+   * - 33
+     - ``make -C logic test`` accepted any number of failed checks.
+     - high
+     - the target fails unless the closing line reports 0 failed.
+     - DONE one edge early and ERR 50 cycles early, each applied to a scratch copy, failed the target
+   * - 34
+     - The testbench bounded DONE and the timeout from above only.
+     - medium
+     - exact latencies: 8 edges from the stopping D1 fall to DONE, 303 from START to DONE with ERR,
+       3 from START to DONE cleared, 110 from a counting D2 fall to DONE with ERR.
+     - logic testbench (logic/README.md, section 4)
+   * - 35
+     - A failed operating point that fell back to a transient one logged only warnings.
+     - medium
+     - ``run_ngspice`` fails on source stepping failed and on a transient operating point, unless the
+       deck asks for ``uic``; it also fails on a d_cosim library that did not load.
+     - tests/test_measure_ngspice.py, with a real deck that has no DC solution
+   * - 36
+     - No test reached the span, clkq and walk arithmetic, the pin-offset correction or the whole
+       bench's timing.
+     - medium
+     - the arithmetic is in small functions with tests of unequal values in both orders.
+     - tests/test_benches_figures.py, tests/test_benches_detector.py and tests/test_whole_post.py; each
+       of the listed slips fails at least one test on a scratch copy
+   * - 37
+     - whole_post.py printed a count with ERR set and never read POL.
+     - low
+     - a count with ERR at DONE is refused, and POL is printed.
+     - tests/test_whole_post.py
+   * - 38
+     - The clean-clone CI took 35 minutes and 216 CPU minutes, and its longest whole run 1353 s.
+     - medium
+     - every run was simulated twice (doc/failures.md, entry 16) and now quits after its control block;
+       the whole bench starts from supply-ramp start values instead of a 24 ns idle, detector runs take
+       2 ps steps, and the extracted detector's MOS fingers are merged for simulation.
+     - CI time, CPU minutes and the longest whole run, reported with the CI run in README.md
+   * - 39
+     - A bench that included cells/detector.spice beside the sign-off netlist would put the schematic
+       back silently.
+     - high
+     - no bench includes a detector; each takes it from the sign-off netlist and prints
+       ``detector_extracted``, which project rows hold at 1.
+     - rows ``extracted_threshold``, ``extracted_span``, ``extracted_clkq`` and ``extracted_whole``
+   * - 40
+     - Later modes of the logic stood in the pending list as parts of the specification.
+     - low
+     - removed from the list; the plan defers them until every row stands.
+     - signoff/pending
+   * - 41
+     - An open pad sat at VTH, so an open RF left CLK at mid-rail.
+     - medium
+     - open pads are held at VMID = VCC-0.75 V, 0.25 V below VTH and inside the input range.
+     - levels bench ``open_q_v`` and ``open_clk_v`` with their distance from a rail, every corner
+   * - 42
+     - The slave passed while the master regenerated from its tracked value, so QP-QN dipped at every
+       strobe.
+     - medium
+     - the slave passes in a window one delay stage after the master's pulse starts and one stage
+       before it ends. A smaller dip remains while the slave's clock pair switches (doc/failures.md,
+       entry 17), before the held window that every decision figure reads.
+     - span, clkq and speed judge the least abs(QP-QN) from 400 ps after the strobing edge to the
+       next; span and speed print ``hold_dip_min_v`` over a whole unchanged cycle
+   * - 43
+     - A 30-sample threshold run at ss_hot lost 2 samples that found no operating point.
+     - medium
+     - detector runs start from ``.ic`` values of a 30 ns supply ramp, and their stop time keeps off
+       the step grid (doc/failures.md, entries 11 and 12).
+     - one 30-sample threshold run at ss_hot outside CI, named in README.md

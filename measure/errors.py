@@ -8,7 +8,7 @@ class MeasureError(Exception):
 
 
 class WaveformError(MeasureError):
-    """A wrdata file is missing, malformed, too short or out of range."""
+    """A wrdata or rawfile is missing, malformed, too short or out of range."""
 
 
 class CrossingError(MeasureError):

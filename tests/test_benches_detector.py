@@ -209,7 +209,7 @@ def test_deck_names_cells_and_loads(signoff):
     assert "wrdata wave.txt v(xdet.qp) v(xdet.qn)" in text
     assert edges_b[-1] - edges_a[-1] == pytest.approx(-5 * PS)
     assert min(edges_b) - bench.EDGE / 2 > 0.0
-    assert f".tran 1e-12 {end:.6e} 0 1e-12" in text
+    assert f".tran {bench.MAX_STEP:.3g} {end:.6e} 0 {bench.MAX_STEP:.3g}" in text
     assert end >= edges_b[-1] + bench.TAIL - 1e-15
     breakpoints = bench.corners(edges_a, 1e-9) + bench.corners(edges_b, 1e-9)
     assert min(abs(point - end) for point in breakpoints) >= bench.STOP_CLEARANCE - 1e-15
@@ -235,9 +235,18 @@ def test_run_reaches_past_the_next_strobing_edge(signoff, monkeypatch, period):
 
 
 def test_stop_time_keeps_clear_of_breakpoints():
-    assert bench.stop_time(1e-9, [0.5e-9, 1.5e-9]) == pytest.approx(1e-9, abs=1e-18)
+    off_grid = 1e-9 + 0.5 * bench.MAX_STEP
+    assert bench.stop_time(off_grid, [0.5e-9, 1.5e-9]) == pytest.approx(off_grid, abs=1e-18)
     moved = bench.stop_time(1e-9, [1e-9, 1e-9 + 4 * PS, 2e-9])
-    assert moved == pytest.approx(1e-9 + 4 * PS + bench.STOP_CLEARANCE, abs=1e-18)
+    assert moved >= 1e-9 + 4 * PS + bench.STOP_CLEARANCE - 1e-18
+    assert moved <= 1e-9 + 4 * PS + bench.STOP_CLEARANCE + bench.OFF_GRID + 1e-18
+
+
+def test_stop_time_leaves_the_step_grid_of_the_last_breakpoint():
+    end = bench.stop_time(0.5e-9 + 250 * bench.MAX_STEP, [0.5e-9, 1.5e-9])
+    assert end == pytest.approx(0.5e-9 + 250 * bench.MAX_STEP + bench.OFF_GRID, abs=1e-18)
+    steps = (end - 0.5e-9) / bench.MAX_STEP
+    assert abs(steps - round(steps)) > 0.3
 
 
 class FakeRun:

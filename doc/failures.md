@@ -90,3 +90,62 @@ detector fail at tt. Convergence from the solver's own start values was a matter
 bench now ramps VCC in 2 ns (uic, VBN preset to 1.05 V) once per corner and sample, and takes nodesets
 for every node from the state reached after 10 ns. The operating point of each run then starts from
 those values.
+
+## 11 Operating points lost at ss_hot
+
+A 30-sample threshold run at ss_hot (`signoff sim signoff/vernier.toml threshold --corner ss_hot`, schematic
+detector, nodesets from a 10 ns supply ramp) lost 6 of 30 samples. Three stopped at the first run with
+gmin and source stepping failed and a singular matrix at the pad-bias resistor's internal node, because VBN
+was still 3 % low after 10 ns and the nodesets led Newton away. The ramp now runs for 30 ns, and the runs
+take its end state as `.ic`, which holds every node there while the operating point is solved. The other
+three stopped with a timestep too small at the stop time (entry 12).
+
+## 12 Timestep too small at the stop time
+
+After the held window was extended to the next strobing edge, three samples of the same ss_hot run stopped
+at their last point (3.08 ns), each in run08 with the threshold at +0.5 ps. After the last source
+breakpoint the solver takes maximum steps of 1 ps, and 470 of them landed a few yoctoseconds short of a
+stop time on that grid. The stop time is now moved off the grid of the last breakpoint by 0.37 of a
+step.
+
+## 13 Logic silent in the whole bench
+
+The first run of the whole bench as a command bench ended without DONE. The d_cosim model names its
+library as `$ROOT/build/logic/vernier_cosim.so`, which signoff substitutes in a plain deck but not in a
+file that a command bench includes. ngspice reported "d_cosim failed to load simulation binary" as a
+message and ran on with every logic output at zero. The bench now writes the path into the deck, and
+`run_ngspice` fails on that message.
+
+## 14 Extracted detector five times slower
+
+The clkq bench on Magic's extraction of the drawn detector took 7.7 minutes at tt against about 1.5 on
+the schematic. Magic writes each MOS finger as a device of its own, 325 PSP instances where the schematic
+has 40. layout/merge.py merges fingers that share every terminal and drops the 27 shorted dummy HBTs,
+keeping every parasitic capacitor. The same bench then took 2.6 minutes, and clock-to-Q moved from 156.6 ps
+to 158.3 ps (both at tt, `signoff sim signoff/vernier.toml clkq --corner tt`).
+
+## 15 Forward Vbc on the RF follower
+
+The first whole run on the extracted detector (tt, 200 ps) read 0.50 V forward base-collector voltage on
+the rfclk RF follower during the 800 mV edges, which the LVC repair had not reached. Its collector sat
+0.46 V below VCC through 660 ohm. It now sits 0.42 V below VCC through 600 ohm and is decoupled to VCC by
+1.35 pF, as in the LVC.
+
+## 16 Every run simulated twice
+
+A whole run at tt took 620 s, and its counting run had ended after about 320 s. ngspice in batch mode
+runs a deck's .tran line once more after a control block that has already run it, unless the block ends
+with `quit`. The detector benches' decks have the same form, so every detector and whole run since the
+first cut was simulated twice. Both control blocks now quit. The second half had first been put down to the
+control-language loop that found the stress maxima, which was replaced by Python on a binary rawfile before
+the cause was found. The Python version stays, because it is simpler and has tests.
+
+## 17 Held output still dips at the slave's window edges
+
+With the slave passing only inside the master's pulse, the dip of QP-QN at the pulse start is gone, but a
+smaller one remains while the slave's clock pair switches: 0.31 V falls to about 0.20 V 80 to 100 ps after
+the strobing edge and again at the end of the slave window (scratch runs of one detector at tt, schematic,
+decision held at +5 ps). Its cause is not established. Neither faster slave clock edges (1 mA slave gate,
+0.5 mA followers) nor twice the slave current moved it by more than 0.01 V. Both dips end before the held
+window (400 ps after the strobing edge to the next), so no decision figure reads them, and the span and
+speed benches print the least value over a whole cycle as `hold_dip_min_v`.
