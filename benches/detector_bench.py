@@ -38,7 +38,11 @@ HOLD_MARGIN = 100 * PS
 BRACKET = (-16 * PS, 16 * PS)
 STEPS = 9
 
-CELLS = ("bias", "lvc", "gain1", "gain2", "strobe", "latch", "cml2cmos", "detector")
+CELLS = ("detector",)
+
+# the bench's own bias and the pad load of the detector that shares each pad, taken from
+# cells/ where the sign-off netlist of a drawn detector alone lacks them
+SURROUNDINGS = ("bias", "lvc")
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # slave outputs, strobe pulse and gain2 outputs are ports inside the detector,
@@ -284,6 +288,8 @@ class Bench:
         if missing:
             raise MeasureError(f"{self.netlist} lacks the cells {', '.join(missing)}")
         self.extracted = detector_is_extracted(text)
+        self.surroundings = "".join(f".include {ROOT}/cells/{cell}.spice\n"
+                                    for cell in SURROUNDINGS if cell not in found)
 
     def note(self, text):
         with self.journal.open("a") as journal:
@@ -297,7 +303,7 @@ class Bench:
         return f"""{title}
 .include {self.header}
 .include {self.netlist}
-.include {self.stdcell}
+{self.surroundings}.include {self.stdcell}
 
 * supplies and bias
 vcc     vcc    0      {{vdd}}

@@ -187,8 +187,16 @@ def signoff(tmp_path, monkeypatch):
 
 def test_missing_cell_is_reported(signoff, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "cells_partial.spice"))
-    with pytest.raises(MeasureError, match="lacks the cells cml2cmos"):
+    with pytest.raises(MeasureError, match="lacks the cells detector"):
         bench.Bench("threshold")
+
+
+def test_surroundings_come_from_cells_only_when_missing(signoff, monkeypatch):
+    assert bench.Bench("threshold").surroundings == ""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "detector_alone.spice"))
+    text = bench.Bench("threshold").surroundings
+    assert text.splitlines() == [f".include {bench.ROOT}/cells/{cell}.spice"
+                                 for cell in bench.SURROUNDINGS]
 
 
 def test_missing_environment_is_reported(signoff, monkeypatch):
