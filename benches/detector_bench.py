@@ -8,9 +8,9 @@ from pathlib import Path
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from measure import (MeasureError, crossings, held_value, least_magnitude,  # noqa: E402
-                     load_wrdata, nearest_crossing, run_ngspice, search_threshold,
-                     settled_swing, value_at)
+from measure import (MeasureError, SimulationError, crossings, held_value,  # noqa: E402
+                     least_magnitude, load_wrdata, nearest_crossing, run_ngspice,
+                     search_threshold, settled_swing, value_at)
 
 PS = 1e-12
 PERIOD = 1e-9
@@ -19,7 +19,7 @@ STEP = 9.9 * PS
 SWING = 0.4
 READ_DELAY = 400 * PS
 FULL_SWING = 0.9
-MAX_STEP = 2 * PS
+MAX_STEP = 1 * PS
 
 # first A edge, and how far the run goes past the next strobing edge after its last one
 LEAD = 60 * PS
@@ -33,6 +33,9 @@ OFF_GRID = 0.37 * MAX_STEP
 
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
+
+# maximum steps of a supply ramp, the second after a timestep failure of the first
+RAMP_STEPS = ("50p", "10p")
 
 # default threshold search, 32 ps / 2**9 = 0.0625 ps
 BRACKET = (-16 * PS, 16 * PS)
@@ -108,11 +111,12 @@ def stop_time(earliest, breakpoints):
 class Run:
     """Waveforms of one run, with its strobing edges found at the pins."""
 
-    def __init__(self, time, waves, skews, edges_a, edges_b, period, level):
+    def __init__(self, time, waves, skews, edges_a, edges_b, period, level, slew=SWING / EDGE):
         self.time = time
         self.waves = waves
         self.skews = skews
         self.period = period
+        self.slew = slew
         self.difference = waves[LATCH[0]] - waves[LATCH[1]]
 
         self.edges_a = [nearest_crossing(time, waves["v(a)"], level, edge, "rising", name="pad A")
@@ -194,11 +198,16 @@ class Run:
         return abs(read) / self.hold_swing((alike or earlier)[0])
 
     def gain_sample(self, cycle=-1):
-        """QP-QN of gain2 and of the pads at the rising strobe pulse."""
+        """Held input difference of a cycle and gain2's QP-QN at its rising strobe pulse.
+
+        The input difference is the skew at the pins times the edges' slew rate, the
+        difference that the pads hold while both slew. The pads themselves are no
+        measure at the pulse, which at the slow corners starts after both edges end.
+        """
         instant = self.pulse_start(cycle)
-        pads = value_at(self.time, self.waves["v(a)"] - self.waves["v(b)"], instant, "A-B")
+        held = self.pin_skews[cycle] * self.slew
         gain = value_at(self.time, self.waves[GAIN[0]] - self.waves[GAIN[1]], instant, "G2P-G2N")
-        return pads, gain
+        return held, gain
 
 
 def hold_dip_min(runs):
@@ -253,6 +262,24 @@ def detector_is_extracted(netlist):
     instances = re.findall(r"(?im)^\s*x\S*\s.*?\b(lvc|gain1|gain2|strobe|latch|cml2cmos)\s*$",
                            body.group(1))
     return not instances
+
+
+def run_ramp(deck, folder, name, outputs, note):
+    """Run a supply-ramp deck, deck(step) for its maximum step, with a finer step after a
+    timestep failure.
+
+    About one mismatch sample in 30 stops with a timestep too small within the first
+    100 ps of a ramp at 50 ps steps, while the same sample ramps at 10 ps steps.
+    """
+    for step in RAMP_STEPS:
+        try:
+            return run_ngspice(deck(step), folder, name, outputs=outputs)
+        except SimulationError:
+            log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+            if step == RAMP_STEPS[-1] or "timestep too small" not in log.lower():
+                raise
+            note(f"{name}: timestep too small at {step} steps, ramp run again")
+    raise MeasureError("no ramp step is given")
 
 
 class Bench:
@@ -376,7 +403,8 @@ quit
         path = self.folder / output
         time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
         path.unlink()
-        result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level)
+        result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level,
+                     slew=0.5 * (swing_a + swing_b) / EDGE)
         line = f"{name}  {label:<24s}  skews " + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
         try:
             held = result.read()
@@ -394,30 +422,28 @@ quit
         return text.replace(include, f"{include}.include {path}\n", 1)
 
     def start_nodesets(self, circuit, name, statement=".nodeset"):
-        """Nodesets for the given circuit from the end of a supply ramp.
+        """Start values for the given circuit from the end of a supply ramp.
 
         Some corners and mismatch samples find no operating point from the solver's own
-        start values, rshunt notwithstanding. The transient runs take the values as .ic,
-        which holds every node there while the operating point is solved and releases it
-        at the start, because even nodesets from the ramp failed 2 of 30 samples at ss_hot. Every corner and all 30 samples of the
-        sign-off converged from the state that a 2 ns supply ramp (uic) reaches after
-        30 ns, with VBN preset to a typical value. At 10 ns VBN was still 3 % low at
-        ss_hot, and the operating point failed from there.
+        start values, rshunt notwithstanding, and nodesets from the ramp still failed 2 of
+        30 samples at ss_hot. The transient runs take the values as .ic, which holds every
+        node there while the operating point is solved and releases it at the start. The
+        ramp runs for 30 ns, because at 10 ns VBN was still 3 % low at ss_hot.
         """
         ramp = circuit.replace("vcc     vcc    0      {vdd}\n",
                                "vcc     vcc    0      pwl(0 0 2n {vdd})\n", 1)
         if ramp == circuit:
             raise MeasureError("the circuit has no VCC source to ramp")
         raw = f"{name}.raw"
-        run_ngspice(ramp + f""".ic v(vbn)=1.05
+        run_ramp(lambda step: ramp + f""".ic v(vbn)=1.05
 .option method=gear reltol=1e-3
 .control
-tran 50p 30n uic
+tran {step} 30n uic
 set filetype=ascii
 write {raw}
 .endc
 .end
-""", self.folder, name, outputs=[raw])
+""", self.folder, name, [raw], self.note)
         values = last_values((self.folder / raw).read_text())
         (self.folder / raw).unlink()
         path = self.folder / f"{name}.inc"

@@ -94,7 +94,7 @@ def decision_span(bench, threshold):
 # ------------------------------------------------------------------------------
 
 def gain(threshold):
-    """Slope of gain2's output against the pad difference, both at the rising strobe pulse."""
+    """Slope of gain2's output at the rising strobe pulse against the held input difference."""
     samples = np.array([run.gain_sample() for run in threshold.near(GAIN_REACH)])
     if len(samples) < 2 or np.ptp(samples[:, 0]) < GAIN_SPREAD:
         raise MeasureError(f"too few threshold runs within {GAIN_REACH / PS:.1f} ps "

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from detector_bench import detector_is_extracted, last_values  # noqa: E402
+from detector_bench import detector_is_extracted, last_values, run_ramp  # noqa: E402
 from measure import MeasureError, run_ngspice  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -39,7 +39,7 @@ xff3    ff3q ff3qn clk d3 vddl vddl 0 sg13g2_dfrbp_1
 xclkbuf clkbuf clk vddl 0 sg13g2_buf_8
 .option method=gear reltol=1e-3 klu
 .control
-tran 50p 45n uic
+tran {step} 45n uic
 set filetype=ascii
 write ramp.raw
 .endc
@@ -62,8 +62,9 @@ def main():
     stress = os.path.join(ROOT, "build", "benches", "vce_drawn" if extracted else "vce")
 
     # start values
-    run_ngspice(RAMP.format(header=header, netlist=netlist, cells=cells, stdcell=stdcell),
-                folder, "ramp", outputs=["ramp.raw"])
+    run_ramp(lambda step: RAMP.format(header=header, netlist=netlist, cells=cells, stdcell=stdcell,
+                                      step=step),
+             folder, "ramp", ["ramp.raw"], lambda text: print(f"# {text}", flush=True))
     values = last_values((folder / "ramp.raw").read_text())
     (folder / "ramp.raw").unlink()
     (folder / "start.inc").write_text("".join(f".ic v({node})={value:.6g}\n"

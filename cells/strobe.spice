@@ -52,8 +52,8 @@ xqfp    VCC    d4p    lp     VEE  npn13G2
 xqfn    VCC    d4n    ln     VEE  npn13G2
 xmfp    lp     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 xmfn    ln     VBN    VEE    VEE  sg13_hv_nmos w=60u l=2u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
-xqkp    VCC    d3p    kp     VEE  npn13G2
-xqkn    VCC    d3n    kn     VEE  npn13G2
+xqkp    VCC    d2p    kp     VEE  npn13G2
+xqkn    VCC    d2n    kn     VEE  npn13G2
 xmkp    kp     VBN    VEE    VEE  sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmkn    kn     VBN    VEE    VEE  sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
@@ -69,9 +69,11 @@ xrsp    VCC    STP    VEE    rsil w=0.8u l=28.2u           $ 250 ohm, 0.3 V
 xrsn    VCC    STN    VEE    rsil w=0.8u l=28.2u
 xms     le     VBN    VEE    VEE  sg13_hv_nmos w=240u l=2u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u  $ 1.2 mA
 
-* slave pass window, SKP = S delayed by one stage and not by three
-* The slave opens one stage after the master has started to regenerate, and closes one
-* stage before the master tracks again, so the held output moves only on a new decision.
+* slave pass window, SKP = S delayed by one stage and not by two
+* The slave opens one stage after the master has started to regenerate, and closes two
+* stages before the master tracks again, so the held output moves only on a new decision.
+* Each edge of the window dips QP-QN for about 50 ps, and closing after three stages put
+* the second dip 400 ps after the strobing edge at ss_hot, inside the held window.
 xqsa    SKN    d1p    us     VEE  npn13G2
 xqsb    SKP    d1n    us     VEE  npn13G2
 xqsc    us     kn     ls     VEE  npn13G2

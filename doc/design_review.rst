@@ -292,8 +292,8 @@ section 3, on the extracted detector unless the row says schematic.
      - The clean-clone CI took 35 minutes and 216 CPU minutes, and its longest whole run 1353 s.
      - medium
      - every run was simulated twice (doc/failures.md, entry 16) and now quits after its control block;
-       the whole bench starts from supply-ramp start values instead of a 24 ns idle, detector runs take
-       2 ps steps, and the extracted detector's MOS fingers are merged for simulation.
+       the whole bench starts from supply-ramp start values instead of a 24 ns idle, and the extracted
+       detector's MOS fingers are merged for simulation.
      - CI time, CPU minutes and the longest whole run, reported with the CI run in README.md
    * - 39
      - A bench that included cells/detector.spice beside the sign-off netlist would put the schematic
@@ -316,8 +316,8 @@ section 3, on the extracted detector unless the row says schematic.
      - The slave passed while the master regenerated from its tracked value, so QP-QN dipped at every
        strobe.
      - medium
-     - the slave passes in a window one delay stage after the master's pulse starts and one stage
-       before it ends. A smaller dip remains while the slave's clock pair switches (doc/failures.md,
+     - the slave passes in a window from one to two delay stages after the master's pulse starts,
+       inside the pulse. A smaller dip remains while the slave's clock pair switches (doc/failures.md,
        entry 17), before the held window that every decision figure reads.
      - span, clkq and speed judge the least abs(QP-QN) from 400 ps after the strobing edge to the
        next; span and speed print ``hold_dip_min_v`` over a whole unchanged cycle

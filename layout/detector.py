@@ -633,7 +633,7 @@ def strobe_band(drawing):
 
     # followers of the delayed phases
     npns(units, "strobe", {6: ("VCC", "d4p", "lp", False), 7: ("VCC", "d4n", "ln", False),
-                           8: ("VCC", "d3p", "kp", False), 9: ("VCC", "d3n", "kn", False)})
+                           8: ("VCC", "d2p", "kp", False), 9: ("VCC", "d2n", "kn", False)})
 
     # master pulse and slave window gates
     resistor(drawing, resistors, "strobe", "strobe.master", column(22) - 1.2, ("stn", 1.0, 4), ("VCC", 1.0, 4))

@@ -356,3 +356,45 @@ def test_detector_of_leaf_cells_is_the_schematic():
 def test_netlist_without_detector_fails():
     with pytest.raises(MeasureError, match="no detector"):
         bench.detector_is_extracted((CASES / "cells_partial.spice").read_text())
+
+
+# ------------------------------------------------------------------------------
+# Supply ramp with a finer step after a timestep failure
+# ------------------------------------------------------------------------------
+
+def fake_ramps(monkeypatch, tmp_path, logs):
+    """run_ngspice stand-in that fails with each given log in turn, then passes."""
+    calls = []
+
+    def run(deck, folder, name, outputs=()):
+        calls.append(deck)
+        if len(calls) <= len(logs):
+            (tmp_path / f"{name}.log").write_text(logs[len(calls) - 1])
+            raise bench.SimulationError(f"{name}.sp: ngspice exited with code 1")
+        return "ramp done"
+
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    return calls
+
+
+def test_ramp_runs_again_at_the_finer_step(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 5e-11"])
+    notes = []
+    assert bench.run_ramp(lambda step: f"tran {step}", tmp_path, "start", [], notes.append) == "ramp done"
+    assert calls == [f"tran {step}" for step in bench.RAMP_STEPS[:2]]
+    assert len(notes) == 1
+
+
+def test_ramp_other_faults_are_not_retried(monkeypatch, tmp_path):
+    calls = fake_ramps(monkeypatch, tmp_path, ["Error: no such vector v(vbn)"])
+    with pytest.raises(bench.SimulationError):
+        bench.run_ramp(lambda step: f"tran {step}", tmp_path, "start", [], lambda text: None)
+    assert len(calls) == 1
+
+
+def test_ramp_fails_when_every_step_fails(monkeypatch, tmp_path):
+    logs = ["Timestep too small"] * len(bench.RAMP_STEPS)
+    calls = fake_ramps(monkeypatch, tmp_path, logs)
+    with pytest.raises(bench.SimulationError):
+        bench.run_ramp(lambda step: f"tran {step}", tmp_path, "start", [], lambda text: None)
+    assert len(calls) == len(bench.RAMP_STEPS)

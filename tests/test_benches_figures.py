@@ -190,3 +190,30 @@ def test_threshold_at_the_pins_uses_both_bracket_runs():
     runs = {search.low: SimpleNamespace(pin_offset=-0.10 * PS),
             search.high: SimpleNamespace(pin_offset=0.50 * PS)}
     assert bench.Threshold(search, runs).value == pytest.approx(0.20 * PS, abs=1e-18)
+
+
+# ------------------------------------------------------------------------------
+# Gain at the decision instant
+# ------------------------------------------------------------------------------
+
+def with_gain(run, gain):
+    """The run with gain2's output at gain times its held input difference, flat in time."""
+    held = run.pin_skews[-1] * run.slew
+    run.waves[bench.GAIN[0]] = run.time * 0.0 + 3.0 + gain * held / 2
+    run.waves[bench.GAIN[1]] = run.time * 0.0 + 3.0 - gain * held / 2
+    return run
+
+
+def test_gain_is_taken_against_the_held_input_difference():
+    from latch_runs import made_run
+    runs = [with_gain(made_run([skew] * 3, [int(skew > 0)] * 3), 23.0)
+            for skew in (-0.5 * PS, -0.25 * PS, 0.125 * PS, 0.5 * PS)]
+    near = SimpleNamespace(near=lambda distance: runs)
+    assert span.gain(near) == pytest.approx(23.0, rel=1e-6)
+
+
+def test_gain_needs_spread_skews():
+    from latch_runs import made_run
+    runs = [with_gain(made_run([skew] * 3, [1] * 3), 23.0) for skew in (0.1 * PS, 0.15 * PS)]
+    with pytest.raises(bench.MeasureError, match="too few threshold runs"):
+        span.gain(SimpleNamespace(near=lambda distance: runs))

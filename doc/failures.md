@@ -100,6 +100,11 @@ was still 3 % low after 10 ns and the nodesets led Newton away. The ramp now run
 take its end state as `.ic`, which holds every node there while the operating point is solved. The other
 three stopped with a timestep too small at the stop time (entry 12).
 
+The ramp itself then failed once: in the CI run of commit 29f1532, sample 13 at tt stopped with a timestep
+too small 50 ps into its ramp at 50 ps steps. Ramps of the 30 seeds at tt and at ss_hot, run on their own,
+failed for that seed alone, and it ramped at 10 ps steps. A ramp that stops with a timestep too small is now
+run once more at 10 ps steps.
+
 ## 12 Timestep too small at the stop time
 
 After the held window was extended to the next strobing edge, three samples of the same ss_hot run stopped
@@ -143,9 +148,18 @@ the cause was found. The Python version stays, because it is simpler and has tes
 ## 17 Held output still dips at the slave's window edges
 
 With the slave passing only inside the master's pulse, the dip of QP-QN at the pulse start is gone, but a
-smaller one remains while the slave's clock pair switches: 0.31 V falls to about 0.20 V 80 to 100 ps after
-the strobing edge and again at the end of the slave window (scratch runs of one detector at tt, schematic,
-decision held at +5 ps). Its cause is not established. Neither faster slave clock edges (1 mA slave gate,
-0.5 mA followers) nor twice the slave current moved it by more than 0.01 V. Both dips end before the held
-window (400 ps after the strobing edge to the next), so no decision figure reads them, and the span and
-speed benches print the least value over a whole cycle as `hold_dip_min_v`.
+smaller one remains at each edge of the slave window, while the slave's clock pair switches: 0.30 V falls
+to about 0.20 V for some 50 ps (scratch runs of one detector at tt, schematic, decision held at +5 ps).
+Neither faster slave clock edges (1 mA slave gate, 0.5 mA followers) nor twice the slave current moved it
+by more than 0.01 V, and its cause is not established. The first CI run on the drawn detector
+(`.ci/run` of commit 29f1532) then failed the span bench at ss_hot, where the window closed three delay
+stages after the strobe and its dip fell 400 to 450 ps after the strobing edge, inside the held window
+(QP-QN down to 0.215 V against a settled 0.30 V, scratch run of the extracted detector). The window now
+closes after two stages, so both dips end before the held window at every corner.
+
+## 18 Two-picosecond steps in the detector benches
+
+The same CI run took the detector benches' maximum step from 1 ps to 2 ps, which had left the threshold at
+tt unchanged (0.1318 ps) and clock-to-Q within 0.1 ps. At 30 samples and four corners it failed twice at
+the last cycle's edge corner, 2.013 ns: one threshold run wrote the same time point twice, and one run of
+the planted-fault copy stopped with a timestep too small there. The benches are back at 1 ps.
