@@ -28,8 +28,10 @@ TAIL = 20 * PS
 # least distance between the stop time and a source breakpoint
 STOP_CLEARANCE = 5 * PS
 
-# stop time off the grid of maximum steps after the last breakpoint
+# stop time off the grid of maximum steps, and the move of a stop time at which ngspice
+# failed all the same
 OFF_GRID = 0.37 * MAX_STEP
+END_SHIFT = 0.29 * PS
 
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
@@ -88,19 +90,18 @@ def stop_time(earliest, breakpoints):
 
     A breakpoint within a few femtoseconds of the stop time makes ngspice fail
     with a timestep too small at the last point, so the stop is moved past it.
-    Steps of the maximum size after the last breakpoint can also land a few
-    yoctoseconds short of a stop time on their grid (3 of 30 samples at ss_hot),
-    so the stop is moved off that grid by a share of a step.
+    Steps of the maximum size can also land a few yoctoseconds short of a stop time
+    on their grid, which runs from time zero (8 of 30 samples at tt stopped at
+    3.080 ns, and the same run passed with its stop at 3.08029 ns and failed at
+    3.081 ns), so the stop is moved off that grid by a share of a step.
     """
     end = earliest
     for point in sorted(breakpoints):
         if abs(point - end) < STOP_CLEARANCE:
             end = point + STOP_CLEARANCE
-    before = [point for point in breakpoints if point < end]
-    if before:
-        steps = (end - max(before)) / MAX_STEP
-        if abs(steps - round(steps)) < 0.2:
-            end += OFF_GRID
+    steps = end / MAX_STEP
+    if abs(steps - round(steps)) < 0.2:
+        end += OFF_GRID
     return float(f"{end:.6e}")
 
 
@@ -264,6 +265,18 @@ def detector_is_extracted(netlist):
     return not instances
 
 
+def stopped_at_end(log_path, end):
+    """True when a run's log shows a timestep failure within a step of its stop time.
+
+    ngspice can arrive a few yoctoseconds short of the stop time and then stop with a
+    timestep too small (8 of 30 samples at tt in one CI run, at 3.08 ns), whatever the
+    step grid. A run that failed there is run again with the stop moved.
+    """
+    log = Path(log_path).read_text(errors="replace")
+    found = re.search(r"(?i)timestep too small; time = ([-+0-9.eE]+)", log)
+    return bool(found) and abs(float(found.group(1)) - end) < 2 * MAX_STEP
+
+
 def run_ramp(deck, folder, name, outputs, note):
     """Run a supply-ramp deck, deck(step) for its maximum step, with a finer step after a
     timestep failure.
@@ -397,8 +410,18 @@ quit
             circuit = self.circuit(f"{self.name} start", f"va      sa     0      {low}",
                                    f"vb      sb     0      {low}")
             self.start_values = self.start_nodesets(circuit, "start", ".ic")
-        run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
-                    outputs=[output])
+        try:
+            run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
+                        outputs=[output])
+        except SimulationError:
+            if not stopped_at_end(self.folder / f"{name}.log", end):
+                raise
+            self.note(f"{name}: timestep too small at the stop time, run again "
+                      f"{END_SHIFT / PS:.2f} ps longer")
+            text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
+                                                    probes, stop + END_SHIFT, output)
+            run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
+                        outputs=[output])
 
         path = self.folder / output
         time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))

@@ -3,7 +3,6 @@
 # whole.py    Whole vernier run from supply-ramp start values
 # ------------------------------------------------------------------------------
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,8 +70,7 @@ def main():
                                               for node, value in values.items()))
 
     # counting run
-    deck = Path(ROOT, "benches", "whole.sp").read_text().replace("@ROOT@", ROOT)
-    deck = deck.replace("@VCE@", stress)
+    deck = Path(ROOT, "benches", "whole.sp").read_text().replace("@VCE@", stress)
     logic = Path(ROOT, "benches", "logic_cosim.inc").read_text().replace("$ROOT", ROOT)
     deck = deck.replace("@LOGIC@", logic)
     title, body = deck.split("\n", 1)

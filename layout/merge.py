@@ -26,14 +26,20 @@ def number(text):
     return float(found.group(1)) * SCALE[found.group(2)]
 
 
+def device_model(words):
+    """Model name of an X instance line, or None for any other line."""
+    if not words or words[0][0] not in "xX":
+        return None
+    names = [word.lower() for word in words[1:] if "=" not in word]
+    return names[-1] if names else None
+
+
 def merge(lines):
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     dropped = 0
     for line in lines:
         words = line.split()
-        model = next((word.lower() for word in words[1:] if "=" not in word
-                      and word.lower() in MOS | {"npn13g2"}), None) if words[:1] and \
-            words[0][0] in "xX" else None
+        model = device_model(words)
         if model == "npn13g2" and words[1] == words[2] == words[3]:
             dropped += 1
             continue
@@ -49,7 +55,6 @@ def merge(lines):
             groups[key] = {"name": words[0], "nodes": words[1:5], "count": 0, "w": 0.0,
                            "area": {drain: 0.0, source: 0.0}, "perimeter": {drain: 0.0, source: 0.0},
                            "l": params["l"], "rest": rest}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["count"] += 1

@@ -250,11 +250,12 @@ def test_stop_time_keeps_clear_of_breakpoints():
     assert moved <= 1e-9 + 4 * PS + bench.STOP_CLEARANCE + bench.OFF_GRID + 1e-18
 
 
-def test_stop_time_leaves_the_step_grid_of_the_last_breakpoint():
-    end = bench.stop_time(0.5e-9 + 250 * bench.MAX_STEP, [0.5e-9, 1.5e-9])
-    assert end == pytest.approx(0.5e-9 + 250 * bench.MAX_STEP + bench.OFF_GRID, abs=1e-18)
-    steps = (end - 0.5e-9) / bench.MAX_STEP
-    assert abs(steps - round(steps)) > 0.3
+@pytest.mark.parametrize("earliest", [3.08e-9, 3.081e-9, 3.0801e-9])
+def test_stop_time_leaves_the_step_grid(earliest):
+    end = bench.stop_time(earliest, [0.5115e-9, 2.6115e-9])
+    steps = end / bench.MAX_STEP
+    assert abs(steps - round(steps)) > 0.2
+    assert earliest <= end <= earliest + bench.OFF_GRID + 1e-18
 
 
 class FakeRun:
@@ -398,3 +399,15 @@ def test_ramp_fails_when_every_step_fails(monkeypatch, tmp_path):
     with pytest.raises(bench.SimulationError):
         bench.run_ramp(lambda step: f"tran {step}", tmp_path, "start", [], lambda text: None)
     assert len(calls) == len(bench.RAMP_STEPS)
+
+
+def test_timestep_failure_at_the_stop_time_is_recognised(tmp_path):
+    log = tmp_path / "run08.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.08e-09, timestep = 1.25e-24: "
+                   "trouble with xdet.xstrobe_xqb\n")
+    assert bench.stopped_at_end(log, 3.08037e-9)
+    assert not bench.stopped_at_end(log, 3.2e-9)
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.013e-09, timestep = 2.5e-24\n")
+    assert not bench.stopped_at_end(log, 3.08037e-9)
+    log.write_text("Error: no such vector v(xdet.qp)\n")
+    assert not bench.stopped_at_end(log, 3.08037e-9)

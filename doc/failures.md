@@ -108,10 +108,11 @@ run once more at 10 ps steps.
 ## 12 Timestep too small at the stop time
 
 After the held window was extended to the next strobing edge, three samples of the same ss_hot run stopped
-at their last point (3.08 ns), each in run08 with the threshold at +0.5 ps. After the last source
-breakpoint the solver takes maximum steps of 1 ps, and 470 of them landed a few yoctoseconds short of a
-stop time on that grid. The stop time is now moved off the grid of the last breakpoint by 0.37 of a
-step.
+at their last point, 3.08 ns, each in its eighth run, and the CI run of commit 2d22c79 lost 8 of its 30
+samples at tt the same way. With 1 ps maximum steps the solver arrived a few yoctoseconds short of a stop
+time on the whole-picosecond grid from time zero and then stopped. One failed run passed with its stop at
+3.08029 ns and failed again at 3.081 ns. The stop time is now moved off that grid by 0.37 of a step, and a
+run that still stops with a timestep failure within two steps of its end is run once more 0.29 ps longer.
 
 ## 13 Logic silent in the whole bench
 
