@@ -58,6 +58,7 @@ demo: all
 CROSSED := ss_cold_high,ff_hot_low,tt_hot_high,ss_passives_fast,ff_passives_slow
 
 crossed: all
+	rm -rf build/crossed
 	$(SIGNOFF) sim benches/crossed.toml clkq levels whole --corner $(CROSSED) -j 3 --out build/crossed \
 	    | tee build/crossed.log
 

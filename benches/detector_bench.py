@@ -266,7 +266,7 @@ def detector_is_extracted(netlist):
 
 
 def stopped_at_end(log_path, end):
-    """True when a run's log shows a timestep failure within a step of its stop time.
+    """True when a run's log shows a timestep failure within two steps of its stop time.
 
     ngspice can arrive a few yoctoseconds short of the stop time and then stop with a
     timestep too small (8 of 30 samples at tt in one CI run, at 3.08 ns), whatever the

@@ -99,7 +99,7 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 15
      - Open pads leave the LVC followers and gain1 at Vce = VCC with no current.
      - medium
-     - open pads are held at VMID = VCC-0.5 V by 20 kohm rsil.
+     - open pads are held at VMID = VCC-0.75 V by 20 kohm rppd, below VTH (finding 41).
      - levels bench, state ``open``
    * - 16
      - A crossing that pushes current from VCC can take an sg13_lv node to 3.6 V while VDDL is off.
@@ -135,8 +135,8 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 22
      - Mismatch samples fail the transient operating point, and one lost sample fails the offset row.
      - high
-     - ``rshunt=1e9`` in the spice options of every run, and nodesets for every node from a 2 ns supply
-       ramp of the same sample, because rshunt alone lost 8 of 30 samples.
+     - ``rshunt=1e9`` in the spice options of every run, and ``.ic`` for every node from a 30 ns supply
+       ramp of the same sample, because rshunt alone lost 8 of 30 samples (finding 43).
      - threshold bench, 30 samples
    * - 23
      - A pulse made of CML delays spans 237 to 411 ps over the corners.
@@ -238,14 +238,16 @@ section 3, on the extracted detector unless the row says schematic.
        loads and load, and the master's strobe followers run at 0.5 mA. They have no twin in the data
        path, which the decision-instant figures show.
      - walk bench ``decision_instant_error_ps`` (A's swing) and ``decision_instant_error_b_ps`` (B's
-       swing); ``amplitude_walk`` at every corner
+       swing); ``amplitude_walk`` at every corner. On the extracted detector the instant lies 3.2 to
+       10.1 ps late and the row is missed at ss_hot (signoff/pending, amplitude-walk)
    * - 30
      - An 800 mV edge drew 100 to 200 fF of charge through each LVC follower's 330 ohm collector load,
        which put 0.50 to 0.55 V forward on its base-collector junction.
      - medium
      - each LVC collector sits 0.42 V below VCC and is decoupled to VCC by 3 pF, with a 0.5 mA bleed;
        the rfclk RF follower got the same treatment after the whole bench showed 0.50 V there.
-     - whole bench ``vbc_fwd_max_v`` with its device, every corner
+     - whole bench ``vbc_fwd_max_v`` with its device, every corner; the largest is now on the gain2
+       pair, 0.41 V at ss_hot (signoff/pending, level-rule)
    * - 31
      - The bias follower is the one HBT whose Vce rises with VCC and temperature, and no locked corner
        holds 100 C with 3.6 V.
@@ -326,4 +328,5 @@ section 3, on the extracted detector unless the row says schematic.
      - medium
      - detector runs start from ``.ic`` values of a 30 ns supply ramp, and their stop time keeps off
        the step grid (doc/failures.md, entries 11 and 12).
-     - one 30-sample threshold run at ss_hot outside CI, named in README.md
+     - one 30-sample threshold run at ss_hot outside CI, named in README.md: all 30 samples ran, and
+       the offset was -4.86 to +4.02 ps at 3 sigma
