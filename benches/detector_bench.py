@@ -295,6 +295,16 @@ def run_ramp(deck, folder, name, outputs, note):
     raise MeasureError("no ramp step is given")
 
 
+def write_start_values(raw, path, statement):
+    """Write the last node voltages of an ASCII rawfile as statement lines (.ic or .nodeset)
+    to path, remove the rawfile and return the number of nodes."""
+    values = last_values(Path(raw).read_text())
+    Path(raw).unlink()
+    Path(path).write_text("".join(f"{statement} v({node})={value:.6g}\n"
+                                  for node, value in values.items()))
+    return len(values)
+
+
 class Bench:
     """One detector bench at one corner and sample, run from the signoff environment."""
 
@@ -467,12 +477,9 @@ write {raw}
 .endc
 .end
 """, self.folder, name, [raw], self.note)
-        values = last_values((self.folder / raw).read_text())
-        (self.folder / raw).unlink()
         path = self.folder / f"{name}.inc"
-        path.write_text("".join(f"{statement} v({node})={value:.6g}\n"
-                                for node, value in values.items()))
-        self.note(f"{name}: {len(values)} nodesets from a supply ramp")
+        count = write_start_values(self.folder / raw, path, statement)
+        self.note(f"{name}: {count} nodesets from a supply ramp")
         return path
 
     # vernier decision and threshold

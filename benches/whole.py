@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from detector_bench import detector_is_extracted, last_values, run_ramp  # noqa: E402
+from detector_bench import detector_is_extracted, run_ramp, write_start_values  # noqa: E402
 from measure import MeasureError, run_ngspice  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -64,10 +64,7 @@ def main():
     run_ramp(lambda step: RAMP.format(header=header, netlist=netlist, cells=cells, stdcell=stdcell,
                                       step=step),
              folder, "ramp", ["ramp.raw"], lambda text: print(f"# {text}", flush=True))
-    values = last_values((folder / "ramp.raw").read_text())
-    (folder / "ramp.raw").unlink()
-    (folder / "start.inc").write_text("".join(f".ic v({node})={value:.6g}\n"
-                                              for node, value in values.items()))
+    write_start_values(folder / "ramp.raw", folder / "start.inc", ".ic")
 
     # counting run
     deck = Path(ROOT, "benches", "whole.sp").read_text().replace("@VCE@", stress)

@@ -337,6 +337,15 @@ def test_last_values_of_a_rawfile():
     assert bench.last_values(RAW) == {"vbn": 1.046, "xdet.al": 2.05}
 
 
+def test_start_values_written_as_statements(tmp_path):
+    raw = tmp_path / "ramp.raw"
+    raw.write_text(RAW)
+    path = tmp_path / "start.inc"
+    assert bench.write_start_values(raw, path, ".ic") == 2
+    assert path.read_text().splitlines() == [".ic v(vbn)=1.046", ".ic v(xdet.al)=2.05"]
+    assert not raw.exists()
+
+
 def test_rawfile_cut_short_fails():
     with pytest.raises(MeasureError):
         bench.last_values(RAW[:-40])
