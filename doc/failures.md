@@ -164,3 +164,12 @@ The same CI run took the detector benches' maximum step from 1 ps to 2 ps, which
 tt unchanged (0.1318 ps) and clock-to-Q within 0.1 ps. At 30 samples and four corners it failed twice at
 the last cycle's edge corner, 2.013 ns: one threshold run wrote the same time point twice, and one run of
 the planted-fault copy stopped with a timestep too small there. The benches are back at 1 ps.
+
+## 19 No gain at ss_hot
+
+The span bench took the gain at the decision instant as gain2's output against the pads' difference, both
+read at the rising strobe pulse. On the drawn detector at ss_hot (`signoff sim signoff/vernier.toml span
+--corner ss_hot`, commit 2d22c79's tree) the pulse starts after both pad edges have ended, so every run
+read the same pad difference and the bench stopped with too few runs to take the gain. The input
+difference is now the skew at the pins times the edges' slew rate, the difference that the pads hold while
+both slew, and the bench read 17.66 V/V there in the CI run of commit 9f3616c.
