@@ -18,7 +18,7 @@ CASES = {
 }
 
 # the cases sit 1 ps from the threshold, so a 0.25 ps search is enough
-SEARCH_STEPS = 7
+SEARCH_RESOLUTION = 0.25 * PS
 
 
 def delay(bench, threshold, label, offsets):
@@ -32,7 +32,7 @@ def delay(bench, threshold, label, offsets):
 
 
 def measure(bench):
-    threshold = bench.threshold(steps=SEARCH_STEPS).search.estimate
+    threshold = bench.threshold(resolution=SEARCH_RESOLUTION).search.estimate
     delays = {}
     for label, offsets in CASES.items():
         delays[label] = delay(bench, threshold, label, offsets)

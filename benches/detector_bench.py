@@ -8,9 +8,9 @@ from pathlib import Path
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
-from measure import (MeasureError, SimulationError, crossings, held_value,  # noqa: E402
-                     least_magnitude, load_wrdata, nearest_crossing, run_ngspice,
-                     search_threshold, settled_swing, value_at)
+from measure import (MeasureError, SimulationError, WaveformError, crossings,  # noqa: E402
+                     held_value, least_magnitude, load_wrdata, nearest_crossing,
+                     run_ngspice, search_near, settled_swing, value_at)
 
 PS = 1e-12
 PERIOD = 1e-9
@@ -19,7 +19,7 @@ STEP = 9.9 * PS
 SWING = 0.4
 READ_DELAY = 400 * PS
 FULL_SWING = 0.9
-MAX_STEP = 1 * PS
+MAX_STEP = 2 * PS
 
 # first A edge, and how far the run goes past the next strobing edge after its last one
 LEAD = 60 * PS
@@ -28,10 +28,10 @@ TAIL = 20 * PS
 # least distance between the stop time and a source breakpoint
 STOP_CLEARANCE = 5 * PS
 
-# stop time off the grid of maximum steps, and the move of a stop time at which ngspice
-# failed all the same
+# stop time off the grid of maximum steps, and the move of every edge and the stop time
+# for the one rerun of a run that failed on a numerical fault
 OFF_GRID = 0.37 * MAX_STEP
-END_SHIFT = 0.29 * PS
+RETRY_SHIFT = 0.29 * PS
 
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
@@ -39,9 +39,12 @@ HOLD_MARGIN = 100 * PS
 # maximum steps of a supply ramp, the second after a timestep failure of the first
 RAMP_STEPS = ("50p", "10p")
 
-# default threshold search, 32 ps / 2**9 = 0.0625 ps
-BRACKET = (-16 * PS, 16 * PS)
-STEPS = 9
+# threshold search: first bracket, widest bracket and resolution
+# The first bracket holds the nominal threshold and about two sigma of mismatch, so
+# most searches take eight runs, and the rest one more and a step.
+REACH = 3.2 * PS
+LIMIT = 16 * PS
+RESOLUTION = 0.1 * PS
 
 CELLS = ("detector",)
 
@@ -265,16 +268,22 @@ def detector_is_extracted(netlist):
     return not instances
 
 
-def stopped_at_end(log_path, end):
-    """True when a run's log shows a timestep failure within two steps of its stop time.
+def numerical_fault(error, log_path):
+    """True for a fault of the time steps, not of the circuit, which a shifted run avoids.
 
-    ngspice can arrive a few yoctoseconds short of the stop time and then stop with a
-    timestep too small (8 of 30 samples at tt in one CI run, at 3.08 ns), whatever the
-    step grid. A run that failed there is run again with the stop moved.
+    ngspice can stop with a timestep too small where a step lands a few yoctoseconds
+    short of a breakpoint or of the stop time (8 of 30 samples at tt in one CI run, at
+    3.08 ns), and at 2 ps steps it once wrote one time point twice at a breakpoint.
     """
-    log = Path(log_path).read_text(errors="replace")
-    found = re.search(r"(?i)timestep too small; time = ([-+0-9.eE]+)", log)
-    return bool(found) and abs(float(found.group(1)) - end) < 2 * MAX_STEP
+    if isinstance(error, WaveformError):
+        return "time does not increase" in str(error)
+    if not isinstance(error, SimulationError):
+        return False
+    try:
+        log = Path(log_path).read_text(errors="replace")
+    except OSError:
+        return False
+    return "timestep too small" in log.lower()
 
 
 def run_ramp(deck, folder, name, outputs, note):
@@ -374,8 +383,8 @@ xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
 xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
 """
 
-    def deck(self, title, skews, period, swing_a, swing_b, probes, stop, output):
-        start = LEAD + max(0.0, -min(skews))
+    def deck(self, title, skews, period, swing_a, swing_b, probes, stop, output, shift=0.0):
+        start = LEAD + shift + max(0.0, -min(skews))
         edges_a = [start + index * period for index in range(len(skews))]
         edges_b = [edge + skew for edge, skew in zip(edges_a, skews)]
         source_a = f"va      sa     0      pwl({clock(edges_a, period, swing_a)})"
@@ -413,28 +422,26 @@ quit
         output = f"{name}.txt"
         probes = PADS + tuple(probe for probe in probes if probe not in PADS)
         title = f"{self.name} {name} {label}".strip()
-        text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
-                                                probes, stop, output)
         if self.start_values is None:
             low = f"dc {{vdd-0.5-{swing_a / 2:.4g}}}"
             circuit = self.circuit(f"{self.name} start", f"va      sa     0      {low}",
                                    f"vb      sb     0      {low}")
             self.start_values = self.start_nodesets(circuit, "start", ".ic")
-        try:
-            run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
-                        outputs=[output])
-        except SimulationError:
-            if not stopped_at_end(self.folder / f"{name}.log", end):
-                raise
-            self.note(f"{name}: timestep too small at the stop time, run again "
-                      f"{END_SHIFT / PS:.2f} ps longer")
-            text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
-                                                    probes, stop + END_SHIFT, output)
-            run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
-                        outputs=[output])
 
-        path = self.folder / output
-        time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
+        for shift in (0.0, RETRY_SHIFT):
+            text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
+                                                    probes, stop, output, shift)
+            path = self.folder / output
+            try:
+                run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
+                            outputs=[output])
+                time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
+                break
+            except (SimulationError, WaveformError) as error:
+                if shift or not numerical_fault(error, self.folder / f"{name}.log"):
+                    raise
+                self.note(f"{name}: {str(error).splitlines()[0][:80]}, run again with every "
+                          f"edge {RETRY_SHIFT / PS:.2f} ps later")
         path.unlink()
         result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level,
                      slew=0.5 * (swing_a + swing_b) / EDGE)
@@ -484,7 +491,8 @@ write {raw}
 
     # vernier decision and threshold
 
-    def threshold(self, low=BRACKET[0], high=BRACKET[1], steps=STEPS, label="threshold", **conditions):
+    def threshold(self, center=0.0, reach=REACH, limit=LIMIT, resolution=RESOLUTION,
+                  label="threshold", **conditions):
         """Threshold search with the vernier sequence; returns a Threshold."""
         runs = {}
 
@@ -493,7 +501,7 @@ write {raw}
             runs[skew] = run
             return run.decision()
 
-        search = search_threshold(decide, low, high, steps)
+        search = search_near(decide, center, reach, limit, resolution)
         return Threshold(search, runs)
 
 

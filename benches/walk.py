@@ -8,19 +8,37 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from detector_bench import PS, SWING, figure, main  # noqa: E402
 
-# A and B swings (V), bracket half width about the 400 mV threshold and midpoints;
-# every bracket ends at a resolution of 0.1 ps or better
-SEARCHES = (
-    ("a", 0.2, 24 * PS, 9),
-    ("a", 0.8, 12 * PS, 8),
-    ("b", 0.2, 24 * PS, 9),
-    ("b", 0.8, 24 * PS, 9),
-)
+# swings (V) searched after the nominal one, in this order
+SEARCHES = (("a", 0.8), ("a", 0.2), ("b", 0.8), ("b", 0.2))
+
+# widest bracket about a predicted threshold
+LIMIT = 24 * PS
 
 # With linear edges of one duration, a decision taken a time e after the crossing of
 # B sees A-B = 0 at a skew of e * (swing_b / swing_a - 1). Between the swings 200 mV
 # and 800 mV of one input, with the other at 400 mV, that skew moves by 1.5 e.
 WALK_FACTOR = 1.5
+
+
+def shift_factor(pin, swing):
+    """Threshold shift per second of decision instant error for one input's swing."""
+    return SWING / swing - 1 if pin == "a" else swing / SWING - 1
+
+
+def predicted(thresholds, pin, swing):
+    """Threshold that the searches so far predict for one input's swing.
+
+    The decision instant error comes from the latest search of the same input, else
+    of the other input, else it is taken as zero.
+    """
+    nominal = thresholds["a", SWING]
+    found = [(key, value) for key, value in thresholds.items() if key != ("a", SWING)]
+    same = [(key, value) for key, value in found if key[0] == pin]
+    if not (same or found):
+        return nominal
+    (last_pin, last_swing), value = (same or found)[-1]
+    error = (value - nominal) / shift_factor(last_pin, last_swing)
+    return nominal + error * shift_factor(pin, swing)
 
 
 def walk_figures(thresholds):
@@ -42,9 +60,8 @@ def measure(bench):
     thresholds = {("a", SWING): nominal.value}
     figure("threshold_400mv_ps", nominal.value / PS)
 
-    center = nominal.search.estimate
-    for pin, swing, reach, steps in SEARCHES:
-        found = bench.threshold(center - reach, center + reach, steps,
+    for pin, swing in SEARCHES:
+        found = bench.threshold(predicted(thresholds, pin, swing), limit=LIMIT,
                                 label=f"{pin.upper()} {swing * 1e3:.0f} mV",
                                 **{f"swing_{pin}": swing})
         thresholds[pin, swing] = found.value

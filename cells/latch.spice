@@ -4,12 +4,13 @@
 .subckt latch DP DN CKP CKN SKP SKN QP QN VBN VCC VEE
 
 * master strobe followers, one Vbe down for the clock pair
-* 0.5 mA keeps their falling slew, which grows as the tail current falls when hot,
-* a small part of the decision instant.
+* Their falling edge slews the clock pair's base charge, the tail's drain and about 27 fF
+* of wiring. At 0.5 mA the drawn detector decided 4.7 ps after the window's middle at tt,
+* and at 1.0 mA 3.0 ps. More current would break the power row.
 xqfp    VCC    CKP    ckpl   VEE  npn13G2
 xqfn    VCC    CKN    ckpn   VEE  npn13G2
-xmfp    ckpl   VBN    VEE    VEE  sg13_hv_nmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ 0.5 mA
-xmfn    ckpn   VBN    VEE    VEE  sg13_hv_nmos w=100u l=2u ng=10 as=22p ad=19p ps=124.4u pd=103.8u  $ 0.5 mA
+xmfp    ckpl   VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  $ 1.0 mA
+xmfn    ckpn   VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  $ 1.0 mA
 
 * slave strobe followers
 xqgp    VCC    SKP    skpl   VEE  npn13G2

@@ -235,11 +235,13 @@ section 3, on the extracted detector unless the row says schematic.
        the gain1 replica held the pulse gate and 0.3 mA followers against gain2 alone.
      - high
      - the replica and its dummy are ``gain1`` instances, the master pulse gate has gain2's current,
-       loads and load, and the master's strobe followers run at 0.5 mA. They have no twin in the data
-       path, which the decision-instant figures show.
+       loads and load, and the master's strobe followers run at 1.0 mA. They have no twin in the data
+       path, where a follower would put gain2's Vce over the limit, which the decision-instant figures
+       show.
      - walk bench ``decision_instant_error_ps`` (A's swing) and ``decision_instant_error_b_ps`` (B's
-       swing); ``amplitude_walk`` at every corner. On the extracted detector the instant lies 3.2 to
-       10.1 ps late and the row is missed at ss_hot (signoff/pending, amplitude-walk)
+       swing); ``amplitude_walk`` at every corner. On the extracted detector the instant lies 3.0 ps
+       late at tt and 7.4 ps at ss_hot, and the row is missed at ss_hot after three attempts
+       (signoff/pending, amplitude-walk; doc/failures.md, entry 20)
    * - 30
      - An 800 mV edge drew 100 to 200 fF of charge through each LVC follower's 330 ohm collector load,
        which put 0.50 to 0.55 V forward on its base-collector junction.

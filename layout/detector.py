@@ -42,7 +42,7 @@ TRANSISTOR = {                    # model     w      l      ng
     "strobe.window_tail":         ("nmosHV",  40,    2,     4),
     "strobe.master_tail":         ("nmosHV",  240,   2,     24),
     "strobe.slave_tail":          ("nmosHV",  100,   2,     10),
-    "latch.master_follower":      ("nmosHV",  100,   2,     10),
+    "latch.master_follower":      ("nmosHV",  200,   2,     10),
     "latch.slave_follower":       ("nmosHV",  40,    2,     4),
     "latch.master_tail":          ("nmosHV",  240,   2,     24),
     "latch.slave_tail":           ("nmosHV",  120,   2,     12),
@@ -532,6 +532,10 @@ def pattern(roles, start, mirror=False):
     return {start + n: roles[letter] for n, letter in enumerate(order)}
 
 
+# space between a tie and thick-gate active, over the 0.27 um of TGO.b
+TIE_GAP = 0.3
+
+
 def pack(drawing, row, block, left, items, gap=0.0):
     """Transistors side by side from left, each (key, nets, mirror[, dummy]); returns the right edge."""
     for key, nets, mirror, *dummy in items:
@@ -677,9 +681,15 @@ def latch_band(drawing):
         15: ("se1", "skpl", "st", False, 2), 16: ("qn", "mp", "se1", True, 2), 17: ("qn", "qp", "se2", True, 2),
         18: ("qp", "qn", "se2", True, 2), 19: ("qp", "mn", "se1", True, 2), 20: ("se2", "skpn", "st", False, 2),
         21: ("VCC", "skn", "skpn", False), 22: ("VCC", "stn", "ckpn", False, 2), 23: "VBN"})
-    pack(drawing, tails, "latch", -85.0, [("latch.master_follower", tail("ckpl"), False), ("latch.slave_follower", tail("skpl"), False),
-                                    ("latch.master_tail", tail("mt"), False), ("latch.slave_tail", tail("st"), False),
-                                    ("latch.slave_follower", tail("skpn"), False), ("latch.master_follower", tail("ckpn"), False)])
+    # ties beside the slave followers, which the taller master followers put out of reach of the band above
+    tie = [("ptap1", {"up": "VEE"}, False)]
+    left = pack(drawing, tails, "latch", -86.66, [("latch.master_follower", tail("ckpl"), False)])
+    left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
+    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.slave_follower", tail("skpl"), False),
+                                                      ("latch.master_tail", tail("mt"), False), ("latch.slave_tail", tail("st"), False),
+                                                      ("latch.slave_follower", tail("skpn"), False)])
+    left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
+    pack(drawing, tails, "latch", left + TIE_GAP, [("latch.master_follower", tail("ckpn"), False)])
     tails.add("latch", drawing.tie(), -88.0, {"down": "VEE"})
     tails.add("latch", drawing.tie(), 88.0, {"down": "VEE"})
     return [Channel("latch", (2.0, "VCC"), (2.0, "VEE")), resistors,

@@ -57,5 +57,25 @@ smoke: $(LIBRARY)
 power:
 	./power.sh $(SOURCES)
 
+# ==============================================================================
+# Model and reset testbenches
+# ==============================================================================
+# The benches run from the project root, where they find the detector model
+# and its typical parameter file. A target fails when its bench fails or its
+# figure is not zero.
+.PHONY: model-test reset-test
+
+model-test:
+	mkdir -p $(BUILD)/model
+	cd .. && { SIGNOFF_DIR=build/logic/model python3 benches/logic.py > build/logic/model/figures.txt; \
+	    status=$$?; cat build/logic/model/figures.txt; exit $$status; }
+	grep -q '^failures = 0$$' $(BUILD)/model/figures.txt || { echo "model testbench failed"; exit 1; }
+
+reset-test:
+	mkdir -p $(BUILD)/reset
+	cd .. && { SIGNOFF_DIR=build/logic/reset python3 benches/logic_reset.py > build/logic/reset/figures.txt; \
+	    status=$$?; cat build/logic/reset/figures.txt; exit $$status; }
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/reset/figures.txt || { echo "reset testbench failed"; exit 1; }
+
 clean:
 	rm -rf $(BUILD)

@@ -101,6 +101,38 @@ def search_threshold(decide, low, high, steps):
     return search
 
 
+def search_near(decide, center, reach, limit, resolution):
+    """Bisection from center +- reach, widened once to center +- limit when needed.
+
+    decide(skew) must rise from 0 to 1 with skew. When both ends of the first
+    bracket decide alike, the threshold lies beyond the one end on that side, and
+    one run at the limit there opens the bracket again. The runs then halve the
+    bracket until it is no wider than resolution. Returns the finished Bisection.
+    """
+    if not (0 < resolution and 0 < reach <= limit and math.isfinite(limit)):
+        raise SearchError(f"need 0 < resolution and 0 < reach <= limit, not "
+                          f"{resolution!r}, {reach!r}, {limit!r}")
+    low, high = center - reach, center + reach
+    decision_low, decision_high = _decision(decide(low), low), _decision(decide(high), high)
+
+    # widen once
+    if decision_low == decision_high == 1:
+        low, high, decision_high = center - limit, low, 1
+        decision_low = decide(low)
+    elif decision_low == decision_high == 0:
+        low, high, decision_low = high, center + limit, 0
+        decision_high = decide(high)
+
+    if (decision_low, decision_high) == (1, 0):
+        raise SearchError(f"decision falls with skew, from 1 at {low:.6e} s to 0 at {high:.6e} s")
+    steps = max(0, math.ceil(math.log2((high - low) / resolution) - 1e-9))
+    search = Bisection(low, high, decision_low, decision_high, steps)
+    while not search.finished:
+        skew = search.propose()
+        search.record(skew, decide(skew))
+    return search
+
+
 # ------------------------------------------------------------------------------
 # Worst case
 # ------------------------------------------------------------------------------

@@ -268,8 +268,9 @@ class FakeRun:
         return int(self.skew > self.threshold)
 
 
-@pytest.mark.parametrize("threshold", [-7.77 * PS, 0.0, 12.34 * PS])
-def test_threshold_search_counts_runs(signoff, threshold):
+@pytest.mark.parametrize("threshold, count", [(-7.77 * PS, 10), (0.0, 8), (2.9 * PS, 8),
+                                              (12.34 * PS, 10)])
+def test_threshold_search_counts_runs(signoff, threshold, count):
     test_bench = bench.Bench("threshold")
     calls = []
 
@@ -279,7 +280,7 @@ def test_threshold_search_counts_runs(signoff, threshold):
 
     test_bench.run = run
     found = test_bench.threshold()
-    assert len(calls) == 2 + bench.STEPS
+    assert len(calls) == count
     assert all(len(skews) == 3 for skews in calls)
     assert found.resolution <= 0.1 * PS
     assert found.value == pytest.approx(threshold + 0.02 * PS, abs=found.resolution / 2)
@@ -410,13 +411,57 @@ def test_ramp_fails_when_every_step_fails(monkeypatch, tmp_path):
     assert len(calls) == len(bench.RAMP_STEPS)
 
 
-def test_timestep_failure_at_the_stop_time_is_recognised(tmp_path):
+def test_numerical_faults_are_recognised(tmp_path):
     log = tmp_path / "run08.log"
-    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.08e-09, timestep = 1.25e-24: "
-                   "trouble with xdet.xstrobe_xqb\n")
-    assert bench.stopped_at_end(log, 3.08037e-9)
-    assert not bench.stopped_at_end(log, 3.2e-9)
     log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.013e-09, timestep = 2.5e-24\n")
-    assert not bench.stopped_at_end(log, 3.08037e-9)
+    assert bench.numerical_fault(bench.SimulationError("run08 failed"), log)
+    assert bench.numerical_fault(bench.WaveformError("run08.txt: time does not increase at line 7"),
+                                 tmp_path / "missing.log")
+    assert not bench.numerical_fault(bench.WaveformError("run08.txt: line 7 is blank"), log)
+    assert not bench.numerical_fault(bench.MeasureError("no decision"), log)
     log.write_text("Error: no such vector v(xdet.qp)\n")
-    assert not bench.stopped_at_end(log, 3.08037e-9)
+    assert not bench.numerical_fault(bench.SimulationError("run08 failed"), log)
+    assert not bench.numerical_fault(bench.SimulationError("run08 failed"), tmp_path / "none.log")
+
+
+def retried_run(signoff, monkeypatch, faults):
+    """Decks of one run whose ngspice attempts fail with the given log texts, None for a pass."""
+    test_bench = bench.Bench("threshold")
+    test_bench.start_values = signoff / "start.inc"
+    decks = []
+
+    def run_ngspice(deck, folder, name, outputs):
+        decks.append(deck)
+        fault = faults[len(decks) - 1]
+        if fault is not None:
+            (folder / f"{name}.log").write_text(fault)
+            raise bench.SimulationError(f"{name} failed")
+        raise MeasureError("deck passed")
+
+    monkeypatch.setattr(bench, "run_ngspice", run_ngspice)
+    with pytest.raises(MeasureError) as caught:
+        test_bench.run(bench.vernier(0.0))
+    return decks, str(caught.value)
+
+
+def first_edge(deck):
+    return float(re.search(r"(?m)^va +sa +0 +pwl\(\S+ \S+ (\S+)", deck)[1])
+
+
+def test_run_after_a_timestep_failure_moves_every_edge(signoff, monkeypatch):
+    decks, message = retried_run(signoff, monkeypatch, ["Timestep too small; time = 2.013e-09", None])
+    assert message == "deck passed"
+    assert len(decks) == 2
+    assert first_edge(decks[1]) - first_edge(decks[0]) == pytest.approx(bench.RETRY_SHIFT, abs=1e-18)
+
+
+def test_run_fails_after_a_second_timestep_failure(signoff, monkeypatch):
+    decks, message = retried_run(signoff, monkeypatch, ["Timestep too small"] * 2)
+    assert "failed" in message
+    assert len(decks) == 2
+
+
+def test_run_with_a_circuit_fault_is_not_repeated(signoff, monkeypatch):
+    decks, message = retried_run(signoff, monkeypatch, ["singular matrix", None])
+    assert "failed" in message
+    assert len(decks) == 1

@@ -17,7 +17,8 @@ import walk  # noqa: E402
 from latch_runs import SWINGS, FakeBench, printed  # noqa: E402
 
 PS = 1e-12
-CENTER = 0.3 * PS
+# off the bisection's grid, so that no run falls on the threshold itself
+CENTER = 0.33 * PS
 
 
 # ------------------------------------------------------------------------------
@@ -34,7 +35,7 @@ def test_span_figures(monkeypatch, capsys):
     figures = printed(capsys.readouterr().out)
 
     resolution = span.SIDE_REACH / 2**span.SIDE_STEPS
-    assert figures["threshold_ps"] == pytest.approx(CENTER / PS, abs=0.04)
+    assert figures["threshold_ps"] == pytest.approx(CENTER / PS, abs=bench.RESOLUTION / 2 / PS)
     assert figures["decision_span_ps"] == pytest.approx(
         span.FULL_SWING * (widths[0] + widths[1]) / PS, abs=resolution / PS)
     assert figures["pulse_width_ps"] == pytest.approx(300, abs=1.5)
@@ -163,7 +164,19 @@ def test_walk_figures_from_both_inputs(capsys):
     assert figures["threshold_shift_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["decision_instant_error_ps"] == pytest.approx(3.0, abs=0.1)
     assert figures["decision_instant_error_b_ps"] == pytest.approx(-2.0, abs=0.1)
-    assert fake.runs == (2 + bench.STEPS) + sum(2 + steps for *_, steps in walk.SEARCHES)
+    # eight runs a search, and eleven for B at 800 mV, whose prediction from A is 5 ps off
+    assert fake.runs == 4 * 8 + 11
+
+
+def test_walk_prediction_follows_the_latest_search():
+    thresholds = {("a", 0.4): 1.0}
+    assert walk.predicted(thresholds, "a", 0.8) == pytest.approx(1.0)
+    thresholds["a", 0.8] = -0.5
+    assert walk.predicted(thresholds, "a", 0.2) == pytest.approx(4.0)
+    thresholds["a", 0.2] = 4.5
+    assert walk.predicted(thresholds, "b", 0.8) == pytest.approx(4.5)
+    thresholds["b", 0.8] = -1.0
+    assert walk.predicted(thresholds, "b", 0.2) == pytest.approx(2.0)
 
 
 def test_walk_arithmetic():

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from measure import Bisection, MeasureError, SearchError, search_threshold, worst
+from measure import Bisection, MeasureError, SearchError, search_near, search_threshold, worst
 
 PS = 1e-12
 THRESHOLD = 3.21 * PS
@@ -68,6 +68,62 @@ def test_run_count_is_fixed():
     assert search.finished
     with pytest.raises(SearchError, match="spent"):
         search.propose()
+
+
+# ------------------------------------------------------------------------------
+# Search about a center
+# ------------------------------------------------------------------------------
+
+def counted(threshold):
+    runs = []
+
+    def decide(value):
+        runs.append(value)
+        return int(value > threshold)
+    return decide, runs
+
+
+@pytest.mark.parametrize("threshold, count, width", [
+    (+1.37 * PS, 2 + 6, 6.4 * PS / 2**6),
+    (-2.95 * PS, 2 + 6, 6.4 * PS / 2**6),
+    (-7.30 * PS, 3 + 7, 12.8 * PS / 2**7),
+    (+11.2 * PS, 3 + 7, 12.8 * PS / 2**7),
+])
+def test_search_near_finds_threshold(threshold, count, width):
+    decide, runs = counted(threshold)
+    search = search_near(decide, 0.0, 3.2 * PS, 16 * PS, 0.1 * PS)
+    assert len(runs) == count
+    assert search.width == pytest.approx(width, rel=1e-9)
+    assert search.width <= 0.1 * PS
+    assert abs(search.estimate - threshold) <= search.width / 2
+
+
+def test_search_near_keeps_its_center():
+    decide, runs = counted(21.05 * PS)
+    search = search_near(decide, 20 * PS, 2 * PS, 24 * PS, 0.1 * PS)
+    assert runs[:2] == [18 * PS, 22 * PS]
+    assert abs(search.estimate - 21.05 * PS) <= 0.05 * PS
+
+
+@pytest.mark.parametrize("threshold", [-16.5 * PS, +17 * PS])
+def test_search_near_beyond_limit_raises(threshold):
+    decide, _ = counted(threshold)
+    with pytest.raises(SearchError, match="holds no threshold"):
+        search_near(decide, 0.0, 3.2 * PS, 16 * PS, 0.1 * PS)
+
+
+def test_search_near_falling_decision_raises():
+    with pytest.raises(SearchError, match="falls with skew"):
+        search_near(lambda value: int(value < 0.0), 0.0, 3.2 * PS, 16 * PS, 0.1 * PS)
+
+
+@pytest.mark.parametrize("reach, limit, resolution", [
+    (3.2 * PS, 1.0 * PS, 0.1 * PS), (0.0, 16 * PS, 0.1 * PS), (3.2 * PS, 16 * PS, 0.0),
+    (3.2 * PS, math.inf, 0.1 * PS),
+])
+def test_search_near_bad_settings_raise(reach, limit, resolution):
+    with pytest.raises(SearchError, match="need"):
+        search_near(lambda value: int(value > 0.0), 0.0, reach, limit, resolution)
 
 
 # ------------------------------------------------------------------------------

@@ -173,3 +173,15 @@ read at the rising strobe pulse. On the drawn detector at ss_hot (`signoff sim s
 read the same pad difference and the bench stopped with too few runs to take the gain. The input
 difference is now the skew at the pins times the edges' slew rate, the difference that the pads hold while
 both slew, and the bench read 17.66 V/V there in the CI run of commit 9f3616c.
+
+## 20 Decision instant of the drawn detector
+
+On the extracted detector the walk bench put the decision instant 4.7 ps after the window's middle at tt
+and 10.1 ps at ss_hot (CI run of commit 9f3616c), against 0.17 ps at tt on the schematic, and the
+threshold shift at ss_hot reached 16.7 ps. The master's strobe followers in the latch carry the falling
+edge of the strobe on their 0.5 mA tails, into the clock pair's base charge, the tails' drains and about
+27 fF of wiring, and they are the one stage of the strobe path without a twin in the data path. At 1.0 mA,
+as much as the power row allows (188.70 mW at tt), the instant came to 3.0 ps at tt and 7.4 ps at ss_hot,
+and the shift to 5.5 and 13.0 ps (walk bench at tt and ss_hot before the commit that made the change). A
+matching follower in the data path, ahead of gain2, would put gain2's Vce near 1.8 V, over the 1.5 V limit.
+The stretch row stays missed at ss_hot, with its three attempts in signoff/pending.
