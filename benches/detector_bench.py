@@ -61,9 +61,13 @@ PULSE = ("v(xdet.stp)", "v(xdet.stn)")
 GAIN = ("v(xdet.g2p)", "v(xdet.g2n)")
 
 
-def vernier(skew):
-    """Skews of the three strobed cycles that end with a decision at skew."""
-    return (skew + 2 * STEP, skew + STEP, skew)
+def vernier(skew, sense=1):
+    """Skews of the three strobed cycles that end with a decision at skew.
+
+    The earlier cycles lie one and two steps above skew, as in operation, or below it
+    for a sense of -1, which makes the last decision a change from 0.
+    """
+    return (skew + 2 * sense * STEP, skew + sense * STEP, skew)
 
 
 # ------------------------------------------------------------------------------
@@ -492,12 +496,12 @@ write {raw}
     # vernier decision and threshold
 
     def threshold(self, center=0.0, reach=REACH, limit=LIMIT, resolution=RESOLUTION,
-                  label="threshold", **conditions):
+                  label="threshold", sense=1, **conditions):
         """Threshold search with the vernier sequence; returns a Threshold."""
         runs = {}
 
         def decide(skew):
-            run = self.run(vernier(skew), label=f"{label} {skew / PS:+.4f} ps", **conditions)
+            run = self.run(vernier(skew, sense), label=f"{label} {skew / PS:+.4f} ps", **conditions)
             runs[skew] = run
             return run.decision()
 

@@ -13,7 +13,7 @@ from model_sim import MODEL, logic_sources, macro, run_icarus  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 
 TESTBENCH = ROOT / "logic" / "tb" / "model_tb.sv"
-PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+PARAMS = ROOT / "model" / "params_tt.txt"
 DEFAULT_DIR = ROOT / "build" / "logic_model"
 
 # timing noise of the chatter detectors (ps)

@@ -48,7 +48,8 @@ module sweep_tb;
     real skew_delay;
 
     always @(S1) S2 <= #(skew_delay) S1;
-    always @(RF) CLK <= #(clock_delay) RF;
+    // CLK rises clock_ps after RF falls, as rfclk and cml2cmos invert it
+    always @(RF) CLK <= #(clock_delay) ~RF;
 
     detector_model #(.PARAMS(`MODEL_PARAMS), .SEED(11)) d1 (.a(S1), .b(RF), .q(D1));
     detector_model #(.PARAMS(`MODEL_PARAMS), .SEED(23)) d2 (.a(S2), .b(RF), .q(D2));
@@ -122,7 +123,7 @@ module sweep_tb;
             end
 
             begin
-                #(origin + RF_FIRST + START_EDGE * RF_PERIOD + clock_delay - RF_PERIOD / 2.0
+                #(origin + RF_FIRST + START_EDGE * RF_PERIOD + clock_delay
                   - $realtime) START = 1'b1;
                 wait (clk_edge >= START_EDGE + 4);
                 wait (DONE === 1'b1 || clk_edge >= LAST_EDGE);
@@ -130,7 +131,9 @@ module sweep_tb;
             end
         join
 
+        // CLK's last rise follows RF's last fall, and must land before the next run counts
         START = 1'b0;
+        #(GAP);
     endtask
 
     // ==========================================================================

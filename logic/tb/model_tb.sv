@@ -76,7 +76,8 @@ module model_tb;
 
     always @(source) if (s1_mode == RUNNING) S1 = source;
     always @(source) if (s2_mode == RUNNING) S2 <= #(skew_delay) source;
-    always @(RF) CLK <= #(clock_delay) RF;
+    // CLK rises clock_ps after RF falls, as rfclk and cml2cmos invert it
+    always @(RF) CLK <= #(clock_delay) ~RF;
 
     logic nominal1, nominal2, nominal3;
     logic noisy1, noisy2, noisy3;
@@ -134,8 +135,8 @@ module model_tb;
     // its state while the clocks stand between runs. A fall counts as
     // accepted on the edge that samples its first low value, after K high
     // samples and more than HOLDOFF edges after the last accepted one. The
-    // detectors change 20 ps after CLK, so each edge sees the decision of the
-    // RF edge before it.
+    // detectors change near the middle of the CLK period, so each edge sees
+    // the decision of the RF edge before it.
     longint edge_count    = 0;
     int     run_edge      = -1;
     longint start_edge    = -1;
@@ -257,7 +258,7 @@ module model_tb;
             end
 
             begin
-                #(origin + RF_FIRST + start_at * RF_PERIOD + clock_delay - RF_PERIOD / 2.0
+                #(origin + RF_FIRST + start_at * RF_PERIOD + clock_delay
                   - $realtime) START = 1'b1;
                 wait (run_edge >= start_at + CLEAR_LATENCY + 1);
                 wait ((DONE === 1'b1 && done_rise > start_edge) || run_edge >= last_edge);

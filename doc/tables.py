@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tables.py    Datasheet tables from a sign-off run folder
+# ------------------------------------------------------------------------------
+"""Print the datasheet's table of figures at every corner, in Markdown.
+
+Usage: python3 doc/tables.py RUN_FOLDER  (the spec folder of signoff run or sim)
+"""
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+# label, bench, figure, digits
+FIGURES = (
+    ("Threshold, nominal (ps)",                               "threshold", "threshold_ps",                4),
+    ("Decision span (ps)",                                    "span",      "decision_span_ps",            4),
+    ("Noise-limited span, estimate from .noise (ps)",         "span",      "noise_span_est_ps",           4),
+    ("Gain at the decision instant (V/V)",                    "span",      "gain_at_decision",            2),
+    ("Strobe pulse width (ps)",                               "span",      "pulse_width_ps",              1),
+    ("Least abs(QP-QN) over a held cycle (V)",                "span",      "hold_dip_min_v",              4),
+    ("Clock-to-Q, largest of four cases (ps)",                "clkq",      "clock_to_q_ps",               2),
+    ("Decision instant after the window's middle, A (ps)",    "walk",      "decision_instant_error_ps",   2),
+    ("Decision instant after the window's middle, B (ps)",    "walk",      "decision_instant_error_b_ps", 2),
+    ("Threshold shift, 200 to 800 mV (ps, stretch)",          "walk",      "threshold_shift_ps",          2),
+    ("Wrong decisions at 1.5 GHz (stretch)",                  "speed",     "wrong_decisions",             0),
+    ("Count N at 200 ps",                                     "whole",     "n_count",                     0),
+    ("Count error at 200 ps (counts)",                        "whole",     "count_error",                 3),
+    ("D1, D2 change after CLK rise, least (period)",          "whole",     "d_edge_min_frac",             3),
+    ("D1, D2 change after CLK rise, most (period)",           "whole",     "d_edge_max_frac",             3),
+    ("Largest Vce over the run (V)",                          "whole",     "vce_max_v",                   4),
+    ("Largest forward Vbc over the run (V)",                  "whole",     "vbc_fwd_max_v",               4),
+    ("Power of VCC (mW)",                                     "whole",     "power_vcc_mw",                2),
+    ("Power of VDDL (mW)",                                    "whole",     "power_vddl_mw",               2),
+    ("Model threshold (ps)",                                  "model",     "threshold_model_ps",          4),
+    ("Model threshold minus extracted (ps)",                  "model",     "threshold_error_ps",          4),
+    ("INL of the model, 0 to 900 ps (counts)",                "model",     "inl_counts",                  3),
+)
+
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(folder):
+    """Printed figures of every run folder, keyed by (bench, corner)."""
+    found = {}
+    for log in Path(folder).glob("*/*/command.log"):
+        bench, run = log.parent.parent.name, log.parent.name
+        corner = next((name for name in CORNERS if run == name or run.startswith(name + "_skew_ps_200")),
+                      None)
+        if corner is None:
+            continue
+        values = found.setdefault((bench, corner), {})
+        for line in log.read_text().splitlines():
+            match = LINE.match(line.strip())
+            if match:
+                values[match[1]] = float(match[2])
+    return found
+
+
+def main(folder):
+    found = figures(folder)
+    missing = []
+    print("| Figure | " + " | ".join(CORNERS) + " | Bench |")
+    print("|---|" + "---|" * len(CORNERS) + "---|")
+    for label, bench, name, digits in FIGURES:
+        cells = []
+        for corner in CORNERS:
+            value = found.get((bench, corner), {}).get(name)
+            if value is None:
+                missing.append(f"{bench}.{name} at {corner}")
+                cells.append("")
+            else:
+                cells.append(f"{value:.{digits}f}")
+        print(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+    if missing:
+        sys.exit("missing: " + ", ".join(missing))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__.strip())
+    main(sys.argv[1])

@@ -163,7 +163,10 @@ closes after two stages, so both dips end before the held window at every corner
 The same CI run took the detector benches' maximum step from 1 ps to 2 ps, which had left the threshold at
 tt unchanged (0.1318 ps) and clock-to-Q within 0.1 ps. At 30 samples and four corners it failed twice at
 the last cycle's edge corner, 2.013 ns: one threshold run wrote the same time point twice, and one run of
-the planted-fault copy stopped with a timestep too small there. The benches are back at 1 ps.
+the planted-fault copy stopped with a timestep too small there. The benches went back to 1 ps. Because
+2 ps halves the CPU time of a run (97 against 208 CPU seconds for one threshold search at tt, same
+threshold), they run at 2 ps again from commit e8f3f67, and a run that fails with a timestep too small or a
+repeated time point is run once more with every edge 0.29 ps later.
 
 ## 19 No gain at ss_hot
 
