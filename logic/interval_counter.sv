@@ -25,7 +25,7 @@ module interval_counter (
 
     logic [LOW_WIDTH-1:0]    low;
     logic [HIGH_WIDTH-1:0]   high;
-    logic                    carry;
+    logic [1:0]              carry;
     logic [LOW_STATES-1:0]   low_state,  low_state_q;
     logic [HIGH_STATES-1:0]  high_state, high_state_q;
     logic [2:0]              low_binary;
@@ -42,26 +42,37 @@ module interval_counter (
 
     // Digits
     // The carry is registered, so the high digit steps one cycle after the
-    // low digit wraps. The decoder waits for it after the count stops.
-    // full marks a count of LIMIT seen while still counting, which no valid
-    // count reaches. Because of the late carry, LIMIT must not be a multiple
-    // of eight.
+    // low digit wraps. The decoder waits for it after the count stops. full
+    // marks a count of LIMIT seen while still counting, which no valid count
+    // reaches. Because of the late carry, LIMIT must not be a multiple of
+    // eight. The carry is held in two equal registers, one for each half of
+    // the high digit, because a single register missed the slow corner on
+    // its fanout.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             low   <= '0;
             high  <= '0;
-            carry <= 1'b0;
             full  <= 1'b0;
         end else begin
             if (clear)      low <= '0;
             else if (count) low <= {low[LOW_WIDTH-2:0], ~low[LOW_WIDTH-1]};
 
-            if (clear)      high <= '0;
-            else if (carry) high <= {high[HIGH_WIDTH-2:0], ~high[HIGH_WIDTH-1]};
+            if (clear) begin
+                high <= '0;
+            end else begin
+                if (carry[0]) high[HIGH_WIDTH/2-1:0] <= {high[HIGH_WIDTH/2-2:0], ~high[HIGH_WIDTH-1]};
+                if (carry[1]) high[HIGH_WIDTH-1:HIGH_WIDTH/2] <= high[HIGH_WIDTH-2:HIGH_WIDTH/2-1];
+            end
 
-            carry <= ~clear & count & low_state[LOW_STATES-1];
             full  <= ~clear & count & low_state[LIMIT_LOW] & high_state[LIMIT_HIGH];
         end
+    end
+
+    // keep stops synthesis from merging the two carry registers
+    for (genvar g = 0; g < 2; g++) begin : g_carry
+        (* keep *) always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n) carry[g] <= 1'b0;
+            else        carry[g] <= ~clear & count & low_state[LOW_STATES-1];
     end
 
     // Decoder, one-hot stage

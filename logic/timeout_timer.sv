@@ -7,8 +7,8 @@ module timeout_timer #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic clear,
-    output logic expired
+    input  logic [2:0] clear,
+    output logic       expired
 );
 
     localparam logic [8:0] SEED = 9'h001;
@@ -34,18 +34,25 @@ module timeout_timer #(
     logic [8:0] lfsr;
     logic [2:0] match;
 
+    // clear comes as three equal copies, one for each three-bit group and its
+    // match, to keep the fanout of each within reach of the slow corner.
+    logic [8:0] next;
+
+    assign next = advance(lfsr);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr    <= SEED;
             match   <= '0;
             expired <= 1'b0;
         end else begin
-            lfsr <= clear ? SEED : advance(lfsr);
+            for (int g = 0; g < 3; g++)
+                lfsr[3*g +: 3] <= clear[g] ? SEED[3*g +: 3] : next[3*g +: 3];
 
-            match[0] <= ~clear & (lfsr[2:0] == TARGET[2:0]);
-            match[1] <= ~clear & (lfsr[5:3] == TARGET[5:3]);
-            match[2] <= ~clear & (lfsr[8:6] == TARGET[8:6]);
-            expired  <= ~clear & (&match);
+            match[0] <= ~clear[0] & (lfsr[2:0] == TARGET[2:0]);
+            match[1] <= ~clear[1] & (lfsr[5:3] == TARGET[5:3]);
+            match[2] <= ~clear[2] & (lfsr[8:6] == TARGET[8:6]);
+            expired  <= ~clear[2] & (&match);
         end
     end
 

@@ -26,6 +26,8 @@ module vernier_logic #(
 
     logic       rst_n;
     logic       start_sync, start_last, start_pulse, restart;
+    logic [2:0] timer_clear;
+    logic       counting;
     logic       pol_sync;
     logic       fall1, fall2;
     logic       waiting, running, measuring, begin_count;
@@ -88,6 +90,20 @@ module vernier_logic #(
         end
     end
 
+    // Copies for the timer and the counter
+    // Equal to start_pulse and running, one for each group of loads, so that
+    // no register drives more than a few gates at the slow corner. keep stops
+    // synthesis from merging them back.
+    for (genvar g = 0; g < 3; g++) begin : g_timer_clear
+        (* keep *) always_ff @(posedge CLK or negedge rst_n)
+            if (!rst_n) timer_clear[g] <= 1'b0;
+            else        timer_clear[g] <= start_sync & ~start_last;
+    end
+
+    (* keep *) always_ff @(posedge CLK or negedge rst_n)
+        if (!rst_n) counting <= 1'b0;
+        else        counting <= ~start_pulse & ~fall1 & ~expired & ~full & (running | begin_count);
+
     // Measurement control
     // A D1 fall in the same cycle as the D2 fall that begins the count ends
     // it at once, which gives N = 0. Waiting and running are cleared in the
@@ -132,7 +148,7 @@ module vernier_logic #(
         .clk      (CLK),
         .rst_n    (rst_n),
         .clear    (restart),
-        .count    (running),
+        .count    (counting),
         .full     (full),
         .value    (value),
         .overflow (overflow)
@@ -141,7 +157,7 @@ module vernier_logic #(
     timeout_timer #(.CYCLES(TIMER_CYCLES)) u_timer (
         .clk     (CLK),
         .rst_n   (rst_n),
-        .clear   (start_pulse),
+        .clear   (timer_clear),
         .expired (expired)
     );
 
