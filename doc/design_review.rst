@@ -64,8 +64,10 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 8
      - The 1 ps linearity sweep was a make target, so the locked INL figure was never printed in CI.
      - medium
-     - the model bench sweeps all 901 skews at every corner in CI.
-     - the model (pending)
+     - the model bench fits the model to block runs and sweeps all 901 skews with the real logic at
+       every corner in CI.
+     - model bench ``inl_counts`` (row inl) and ``threshold_error_ps`` (row model_threshold), every
+       corner; the planted fault b_tail_junction_typo
    * - 9
      - The logic in d_cosim draws no supply current, so the power row missed the logic.
      - medium
@@ -162,8 +164,10 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 27
      - A one-cycle modulo counter had -1.99 ns slack at the slow corner.
      - medium
-     - the count runs in a Johnson-prescaled counter, decoded after the stop.
-     - slack_slow (pending, flow)
+     - the count runs in a Johnson-prescaled counter, decoded after the stop, and the registers with
+       the widest fanout are held in equal copies.
+     - flow bench ``slack_slow_ns`` and ``slack_fast_ns``; the slow corner stays 20 ps short after
+       five attempts (signoff/pending)
 
 2 Cases of the second review
 ============================
@@ -297,7 +301,9 @@ section 3, on the extracted detector unless the row says schematic.
      - medium
      - every run was simulated twice (doc/failures.md, entry 16) and now quits after its control block;
        the whole bench starts from supply-ramp start values instead of a 24 ns idle, and the extracted
-       detector's MOS fingers are merged for simulation.
+       detector's MOS fingers are merged for simulation. Detector runs take 2 ps steps with one shifted
+       rerun after a numerical fault (entry 18), threshold searches start from a 6.4 ps bracket about
+       zero or a predicted threshold, and the benches are listed longest first.
      - CI time, CPU minutes and the longest whole run, reported with the CI run in README.md
    * - 39
      - A bench that included cells/detector.spice beside the sign-off netlist would put the schematic

@@ -155,7 +155,10 @@ of the logic, the logic's power estimate, the drawn detector and its extracted n
 of every configuration in `signoff/`, and prints `signoff/pending`. One bench at the typical corner runs
 with `make threshold` (also `span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make crossed` runs the
 clkq, levels and whole benches at the crossed corners of `benches/crossed.toml` (doc/crossed_corners.md),
-outside CI, and `make picture` redraws `doc/detector_layout.png`.
+outside CI, and `make picture` redraws `doc/detector_layout.png`. `make plots` runs the curves and model
+benches at tt and draws the datasheet's curves (doc/decision.png, clock_to_q.png, count.png, inl.png), and
+`make model-params` writes the parameters of the logic testbench's model detectors (model/params_tt.txt)
+from the model bench at tt. Both run outside CI, and each names its commit in what it writes.
 
 ## 6 Tools
 
@@ -166,11 +169,13 @@ are on the path.
 |------|-----|
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator (through `ngspice vlnggen`) | the logic in d_cosim |
-| Icarus Verilog | the logic testbench |
+| Icarus Verilog | the logic testbenches, the reset test and the model's sweep |
 | Yosys with read_slang, OpenSTA | the logic's power estimate |
+| OpenROAD flow scripts in `$FLOW_HOME` | place and route of the logic (logic/flow/) |
 | KLayout's Python module in `$PYTHON_EXE` | the detector's layout and its picture |
 | Magic and netgen | extraction and LVS through `signoff` |
 | Python 3 with numpy and pytest | measurement code and its tests |
+| matplotlib | the datasheet's curves (`make plots`, outside CI) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | devices, corners, PCells and standard cells |
 | `signoff` | the project's sign-off |
 
@@ -182,7 +187,8 @@ in SIGNOFF OPEN has every failing item on the list in `signoff/pending`.
 
 | File | Content |
 |------|---------|
+| `doc/datasheet.md` | the datasheet: characteristics at every corner, timing, layout, model |
 | `doc/design_review.rst` | review findings of the plan and of the first cut, with the bench or test that covers each |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/crossed_corners.md` | the front end at supply, temperature and passive corners that no locked corner holds |
-| `logic/README.md` | the beat logic: ports, parameters, latencies |
+| `logic/README.md` | the beat logic: ports, parameters, latencies, testbenches and the OpenROAD flow |

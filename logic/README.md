@@ -19,7 +19,9 @@ synchronised D3 taken when the count ends.
 The counter (`interval_counter`) is prescaled. A four-bit Johnson digit counts eight states, and an eight-bit
 Johnson digit counts its wraps through a registered carry. Every state of a Johnson digit is decoded by one
 two-input gate, so after the stop the count is decoded in registered steps to a one-hot code and then to binary,
-in which the two digits stand side by side. No path between registers holds more than about two gate levels.
+in which the two digits stand side by side. No path between registers holds more than about two gate levels,
+and the registers with the widest fanout are held in equal copies (three of the start pulse for the timer,
+one of `running` for the count enable, two of the carry), each driving a share of the loads.
 
 A nine-bit LFSR (`timeout_timer`) ends a measurement in which no count completes, and a count that passes 100
 ends it too. ERR is then set with DONE, and it is also set when the decoded value is above 100.
@@ -88,6 +90,8 @@ Results go to `build/logic/`.
 | all    | builds the d_cosim library with ngspice's vlnggen script             | vernier_cosim.so        |
 | test   | runs the Icarus testbench                                            | logic_tb.log            |
 | smoke  | runs `cosim_smoke.sp` in ngspice, a 200 ps interval                  | cosim_smoke.log         |
+| model-test | runs the testbench around the model detectors (`benches/logic.py`) | model/figures.txt      |
+| reset-test | runs the reset test with CLK stopped (`benches/logic_reset.py`)     | reset/figures.txt      |
 | power  | synthesises with Yosys to the typical library and runs OpenSTA       | power_mw.txt            |
 
 The testbench models D1, D2 and D3 from a skew and a start phase and checks N, POL, DONE and ERR. It covers the
@@ -117,3 +121,41 @@ ideal clock, so it leaves out the clock tree and is an estimate. The current fig
 | smoke deck             | smoke_n = 20                       |
 | logic power, estimate  | 6.71 mW                            |
 | cells after synthesis  | 259, of which 116 flip-flops       |
+
+The testbench around the model (`tb/model_tb.sv`) drives the logic from three real-number detectors
+(`model/detector.sv`) with the parameters that the model bench fitted at tt (`model/params_tt.txt`). It
+covers 19 intervals from 0 to 990 ps and two negative ones, each with START at 21 phases of the beat, S1 or
+S2 stopped high and low, and chatter from detectors with 8 ps of timing noise, where N is held to the
+accepted falls that a monitor of the beats saw. It ends with `failures = M`, which the sign-off holds at 0.
+The reset test (`tb/reset_tb.sv`) asserts RST_N with CLK stopped, once before the first edge and once after
+a result, and prints the number of outputs that are X or Z after each (`unknown_outputs`), which the
+sign-off also holds at 0.
+
+## 6 Layout
+
+The logic is placed and routed by the stock OpenROAD flow of the PDK's sg13g2_stdcell library through
+`flow/flow.sh`, run as `logic/flow/flow.sh [FOLDER]` from the project root, with its work in `build/flow/`
+unless a folder is given. The command bench `benches/flow.py` runs it for the sign-off. The routed design
+is then timed again with the slow and the fast Liberty of the PDK, each with the parasitics of the flow's
+extraction, and the worst slacks and the route and antenna violations are written to `flow_figures.txt`.
+
+The constraints in `flow/constraint.sdc` are listed below.
+
+| Item             | Setting                                                                  |
+|------------------|--------------------------------------------------------------------------|
+| CLK              | 0.990 ns, propagated once the clock tree is built                        |
+| derate           | 0.95 early, 1.05 late, at both corners                                   |
+| D1, D2           | input delay 0.587 to 0.629 of the period, from the whole-circuit bench   |
+| D3, START, RST_N | asynchronous, one period to the first register, no hold check            |
+| outputs          | within one period of their register's clock, clock latency excluded      |
+
+The flow runs with both corners and a hold margin of 50 ps. The core utilisation is 30 % and the placement
+density 0.50, because coupling between close wires dominates the routed delays. The clock tree is built
+from sg13g2_buf_8 with a fanout of 8 at most, and the register that releases the reset is clocked two
+levels up the tree, so that the released reset meets recovery at every register. The tracks follow the
+cells' grid, and no decap cells are used as fill.
+
+The slow Liberty (1.08 V, 125 C) leaves the worst paths 20 ps short of the 0.99 ns period: finish[3] to N
+and the count enable to the low digit, through a buffer and one or two gates, against 0.3 to 0.4 ns of
+clock-to-Q and 0.26 ns of setup. The row stands in `signoff/pending` with its attempts. The figures of the
+CI run are in the datasheet (doc/datasheet.md).
