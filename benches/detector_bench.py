@@ -36,8 +36,8 @@ RETRY_SHIFT = 0.29 * PS
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
 
-# maximum steps of a supply ramp, the second after a timestep failure of the first
-RAMP_STEPS = ("50p", "10p")
+# maximum steps of a supply ramp, each after a timestep failure of the one before
+RAMP_STEPS = ("50p", "10p", "2p")
 
 # threshold search: first bracket, widest bracket and resolution
 # The first bracket holds the nominal threshold and about two sigma of mismatch, so
@@ -295,7 +295,9 @@ def run_ramp(deck, folder, name, outputs, note):
     timestep failure.
 
     About one mismatch sample in 30 stops with a timestep too small within the first
-    100 ps of a ramp at 50 ps steps, while the same sample ramps at 10 ps steps.
+    100 ps of a ramp at 50 ps steps, while the same sample ramps at 10 ps steps. The
+    model's clock block with the junction-area fault stopped at 10 ps steps too, on a
+    NaN in an HBT's temperature at 10 ps, and ramped at 2 ps steps.
     """
     for step in RAMP_STEPS:
         try:

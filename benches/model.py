@@ -17,6 +17,10 @@ except ImportError as error:
     sys.exit(f"model: {error}")
 
 
+# first half width of the extracted detector's threshold search about the model's threshold
+SEARCH_REACH = 0.4 * PS
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -30,13 +34,13 @@ def measure(bench):
     print(f"# block runs and fit: {child_seconds() - start:.1f} s of CPU", flush=True)
     model_fit.print_parameters(params)
 
-    # extracted detector, the threshold bench's search
-    extracted = bench.threshold().value / PS
-    figure("threshold_extracted_ps", extracted)
-
-    # model threshold and sweep
+    # model threshold, then the extracted detector's by the threshold bench's search
+    # The search starts about the model's threshold and widens when the two differ by
+    # more than SEARCH_REACH, so it costs five runs where they agree.
     model = model_sim.threshold(path, bench.folder / "model_threshold")
     figure("threshold_model_ps", model)
+    extracted = bench.threshold(center=model * PS, reach=SEARCH_REACH).value / PS
+    figure("threshold_extracted_ps", extracted)
     figure("threshold_error_ps", model - extracted)
 
     results = model_sim.sweep(path, bench.folder / "model_sweep")

@@ -6,11 +6,15 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from detector_bench import PS, figure, main  # noqa: E402
+from detector_bench import PS, RESOLUTION, figure, main  # noqa: E402
+
+# A mismatch sample serves the offset row, whose 3 sigma of about 4 ps a 0.2 ps bracket
+# moves by well under 0.01 ps, and a nominal run the systematic offset within 1 ps.
+SAMPLE_RESOLUTION = 0.2 * PS
 
 
 def measure(bench):
-    threshold = bench.threshold()
+    threshold = bench.threshold(resolution=SAMPLE_RESOLUTION if bench.seed else RESOLUTION)
     figure("threshold_ps", threshold.value / PS)
 
 

@@ -11,8 +11,10 @@ from detector_bench import PS, SWING, figure, main  # noqa: E402
 # swings (V) searched after the nominal one, in this order
 SEARCHES = (("a", 0.8), ("a", 0.2), ("b", 0.8), ("b", 0.2))
 
-# widest bracket about a predicted threshold
+# widest bracket about a predicted threshold, and the resolution, which leaves the 10 ps
+# shift and a decision instant within 2 ps resolved to 0.1 ps or better
 LIMIT = 24 * PS
+RESOLUTION = 0.2 * PS
 
 # With linear edges of one duration, a decision taken a time e after the crossing of
 # B sees A-B = 0 at a skew of e * (swing_b / swing_a - 1). Between the swings 200 mV
@@ -56,12 +58,13 @@ def walk_figures(thresholds):
 
 
 def measure(bench):
-    nominal = bench.threshold(label="A 400 mV")
+    nominal = bench.threshold(resolution=RESOLUTION, label="A 400 mV")
     thresholds = {("a", SWING): nominal.value}
     figure("threshold_400mv_ps", nominal.value / PS)
 
     for pin, swing in SEARCHES:
         found = bench.threshold(predicted(thresholds, pin, swing), limit=LIMIT,
+                                resolution=RESOLUTION,
                                 label=f"{pin.upper()} {swing * 1e3:.0f} mV",
                                 **{f"swing_{pin}": swing})
         thresholds[pin, swing] = found.value

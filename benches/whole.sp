@@ -76,8 +76,10 @@ vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
 .meas tran i_vcc  avg i(vcc)  from={tstart} to={tpower}
 .meas tran i_vddl avg i(vddl) from={tstart} to={tpower}
 
+* 3 ps steps moved Vce by 1 mV and forward Vbc by 3 mV at most against 2 ps at the four
+* corners, left every count alone and took a quarter less CPU time; 5 ps steps abort.
 .option method=gear reltol=1e-3 klu
-.tran 1p {tstop} 0 2p
+.tran 1p {tstop} 0 3p
 
 * ngspice -b runs the .tran line once more after the control block unless the block
 * quits, which doubled every run

@@ -159,7 +159,8 @@ not built yet names the part that will bring its coverage, and that part stands 
    * - 26
      - The locked rows cost 95 to 130 CPU minutes.
      - medium
-     - whole runs at a 2 ps maximum step; threshold search to 0.1 ps.
+     - whole runs at a 3 ps maximum step and detector runs at 2 ps; threshold searches to 0.1 ps, and
+       to 0.2 ps for the mismatch samples and the walk.
      - CI time and the longest whole run, reported with each CI run
    * - 27
      - A one-cycle modulo counter had -1.99 ns slack at the slow corner.
@@ -302,8 +303,8 @@ section 3, on the extracted detector unless the row says schematic.
      - every run was simulated twice (doc/failures.md, entry 16) and now quits after its control block;
        the whole bench starts from supply-ramp start values instead of a 24 ns idle, and the extracted
        detector's MOS fingers are merged for simulation. Detector runs take 2 ps steps with one shifted
-       rerun after a numerical fault (entry 18), threshold searches start from a 6.4 ps bracket about
-       zero or a predicted threshold, and the benches are listed longest first.
+       rerun after a numerical fault (entry 18), whole runs 3 ps steps, threshold searches start from a
+       6.4 ps bracket about zero or a predicted threshold, and the benches are listed longest first.
      - CI time, CPU minutes and the longest whole run, reported with the CI run in README.md
    * - 39
      - A bench that included cells/detector.spice beside the sign-off netlist would put the schematic

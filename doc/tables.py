@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # tables.py    Datasheet tables from a sign-off run folder
 # ------------------------------------------------------------------------------
-"""Print the datasheet's table of figures at every corner, in Markdown.
+"""Print the datasheet's tables of figures and model parameters at every corner, in Markdown.
 
 Usage: python3 doc/tables.py RUN_FOLDER  (the spec folder of signoff run or sim)
 """
@@ -38,6 +38,22 @@ FIGURES = (
     ("INL of the model, 0 to 900 ps (counts)",                "model",     "inl_counts",                  3),
 )
 
+# fitted model parameters: label, name, digits
+PARAMETERS = (
+    ("A path delay (ps)",                      "param_delay_a_ps",       2),
+    ("B path delay (ps)",                      "param_delay_b_ps",       2),
+    ("decision instant after B (ps)",          "param_strobe_ps",        2),
+    ("gain, pads to latch input (V/V)",        "param_gain",             2),
+    ("offset at the pads (mV)",                "param_offset_v",         3),
+    ("latch input swing (V)",                  "param_swing_v",          3),
+    ("latch offset (mV)",                      "param_latch_offset_v",   3),
+    ("latch hysteresis (mV)",                  "param_hysteresis_v",     3),
+    ("regeneration time constant (ps)",        "param_tau_ps",           2),
+    ("B to Q, full input (ps)",                "param_clkq_ps",          1),
+    ("RF fall to CLK rise (ps)",               "param_clock_ps",         1),
+    ("timing noise, estimate from .noise (ps)", "param_noise_ps_est",    4),
+)
+
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -61,9 +77,8 @@ def figures(folder):
 def main(folder):
     found = figures(folder)
     missing = []
-    print("| Figure | " + " | ".join(CORNERS) + " | Bench |")
-    print("|---|" + "---|" * len(CORNERS) + "---|")
-    for label, bench, name, digits in FIGURES:
+
+    def row(label, bench, name, digits, scale=1.0):
         cells = []
         for corner in CORNERS:
             value = found.get((bench, corner), {}).get(name)
@@ -71,8 +86,19 @@ def main(folder):
                 missing.append(f"{bench}.{name} at {corner}")
                 cells.append("")
             else:
-                cells.append(f"{value:.{digits}f}")
-        print(f"| {label} | " + " | ".join(cells) + f" | {bench} |")
+                cells.append(f"{value * scale:.{digits}f}")
+        return f"| {label} | " + " | ".join(cells) + " |"
+
+    print("| Figure | " + " | ".join(CORNERS) + " | Bench |")
+    print("|---|" + "---|" * len(CORNERS) + "---|")
+    for label, bench, name, digits in FIGURES:
+        print(row(label, bench, name, digits) + f" {bench} |")
+
+    print()
+    print("| Parameter | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for label, name, digits in PARAMETERS:
+        print(row(label, "model", name, digits, 1e3 if name.endswith("_v") and "mV" in label else 1.0))
     if missing:
         sys.exit("missing: " + ", ".join(missing))
 

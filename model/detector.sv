@@ -3,6 +3,34 @@
 // ------------------------------------------------------------------------------
 `timescale 1fs / 1fs
 
+// ==============================================================================
+// Parameter file
+// ==============================================================================
+// One value a line as "name value", '#' lines are comments. A name missing or
+// given twice stops the simulation.
+package detector_params;
+
+    function automatic real read_parameter(input string path, input string key);
+        int    file, found;
+        string line, name;
+        real   value, result;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "parameter file %s cannot be opened", path);
+        found = 0;
+        while ($fgets(line, file)) begin
+            if ($sscanf(line, "%s %f", name, value) == 2 && name == key) begin
+                found++;
+                result = value;
+            end
+        end
+        $fclose(file);
+        if (found != 1) $fatal(1, "parameter file %s holds %0d values of %s", path, found, key);
+        return result;
+    endfunction
+
+endpackage
+
 module detector_model #(
     parameter string PARAMS  = "",
     parameter int    SEED    = 1,
@@ -25,37 +53,18 @@ module detector_model #(
     real latch_offset_v, hysteresis_v, tau_ps, clkq_ps;
     real noise_ps;
 
-    function automatic real read_parameter(input string path, input string key);
-        int    file, found;
-        string line, name;
-        real   value, result;
-
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "detector_model: cannot open %s", path);
-        found = 0;
-        while ($fgets(line, file)) begin
-            if ($sscanf(line, "%s %f", name, value) == 2 && name == key) begin
-                found++;
-                result = value;
-            end
-        end
-        $fclose(file);
-        if (found != 1) $fatal(1, "detector_model: %s holds %0d values of %s", path, found, key);
-        return result;
-    endfunction
-
     initial begin
-        delay_a_ps     = read_parameter(PARAMS, "delay_a_ps");
-        delay_b_ps     = read_parameter(PARAMS, "delay_b_ps");
-        strobe_ps      = read_parameter(PARAMS, "strobe_ps");
-        gain           = read_parameter(PARAMS, "gain");
-        offset_v       = read_parameter(PARAMS, "offset_v");
-        swing_v        = read_parameter(PARAMS, "swing_v");
-        latch_offset_v = read_parameter(PARAMS, "latch_offset_v");
-        hysteresis_v   = read_parameter(PARAMS, "hysteresis_v");
-        tau_ps         = read_parameter(PARAMS, "tau_ps");
-        clkq_ps        = read_parameter(PARAMS, "clkq_ps");
-        noise_ps       = read_parameter(PARAMS, "noise_ps");
+        delay_a_ps     = detector_params::read_parameter(PARAMS, "delay_a_ps");
+        delay_b_ps     = detector_params::read_parameter(PARAMS, "delay_b_ps");
+        strobe_ps      = detector_params::read_parameter(PARAMS, "strobe_ps");
+        gain           = detector_params::read_parameter(PARAMS, "gain");
+        offset_v       = detector_params::read_parameter(PARAMS, "offset_v");
+        swing_v        = detector_params::read_parameter(PARAMS, "swing_v");
+        latch_offset_v = detector_params::read_parameter(PARAMS, "latch_offset_v");
+        hysteresis_v   = detector_params::read_parameter(PARAMS, "hysteresis_v");
+        tau_ps         = detector_params::read_parameter(PARAMS, "tau_ps");
+        clkq_ps        = detector_params::read_parameter(PARAMS, "clkq_ps");
+        noise_ps       = detector_params::read_parameter(PARAMS, "noise_ps");
         if (gain <= 0.0 || swing_v <= 0.0 || tau_ps <= 0.0 || noise_ps < 0.0)
             $fatal(1, "detector_model: gain, swing_v and tau_ps must be positive, noise_ps not negative");
     end

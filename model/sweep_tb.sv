@@ -73,28 +73,6 @@ module sweep_tb;
     always @(posedge CLK) clk_edge++;
 
     // ==========================================================================
-    // Parameter file
-    // ==========================================================================
-    function automatic real read_parameter(input string path, input string key);
-        int    file, found;
-        string line, name;
-        real   value, result;
-
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "sweep_tb: cannot open %s", path);
-        found = 0;
-        while ($fgets(line, file)) begin
-            if ($sscanf(line, "%s %f", name, value) == 2 && name == key) begin
-                found++;
-                result = value;
-            end
-        end
-        $fclose(file);
-        if (found != 1) $fatal(1, "sweep_tb: %s holds %0d values of %s", path, found, key);
-        return result;
-    endfunction
-
-    // ==========================================================================
     // One run
     // ==========================================================================
     function automatic real wrap(input real value, input real period);
@@ -145,7 +123,7 @@ module sweep_tb;
     real   value;
 
     initial begin
-        clock_delay = read_parameter(PARAMS, "clock_ps") * PS;
+        clock_delay = detector_params::read_parameter(PARAMS, "clock_ps") * PS;
         skew_delay  = 0.0;
 
         if ($value$plusargs("skews=%s", skew_file)) begin

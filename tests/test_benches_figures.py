@@ -164,8 +164,8 @@ def test_walk_figures_from_both_inputs(capsys):
     assert figures["threshold_shift_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["decision_instant_error_ps"] == pytest.approx(3.0, abs=0.1)
     assert figures["decision_instant_error_b_ps"] == pytest.approx(-2.0, abs=0.1)
-    # eight runs a search, and eleven for B at 800 mV, whose prediction from A is 5 ps off
-    assert fake.runs == 4 * 8 + 11
+    # seven runs a search, and ten for B at 800 mV, whose prediction from A is 5 ps off
+    assert fake.runs == 4 * 7 + 10
 
 
 def test_walk_prediction_follows_the_latest_search():

@@ -107,28 +107,6 @@ module model_tb;
     );
 
     // ==========================================================================
-    // Parameter file
-    // ==========================================================================
-    function automatic real read_parameter(input string path, input string key);
-        int    file, found;
-        string line, name;
-        real   value, result;
-
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "model_tb: cannot open %s", path);
-        found = 0;
-        while ($fgets(line, file)) begin
-            if ($sscanf(line, "%s %f", name, value) == 2 && name == key) begin
-                found++;
-                result = value;
-            end
-        end
-        $fclose(file);
-        if (found != 1) $fatal(1, "model_tb: %s holds %0d values of %s", path, found, key);
-        return result;
-    endfunction
-
-    // ==========================================================================
     // Beat monitor
     // ==========================================================================
     // Edges are counted over the whole simulation, because the logic keeps
@@ -359,8 +337,8 @@ module model_tb;
     real chatter_noise_ps;
 
     initial begin
-        clock_delay      = read_parameter(`MODEL_PARAMS, "clock_ps") * PS;
-        chatter_noise_ps = read_parameter(`CHATTER_PARAMS, "noise_ps");
+        clock_delay      = detector_params::read_parameter(`MODEL_PARAMS, "clock_ps") * PS;
+        chatter_noise_ps = detector_params::read_parameter(`CHATTER_PARAMS, "noise_ps");
         skew_delay       = 0.0;
 
         #(100.0 * PS)  RST_N = 1'b0;

@@ -26,11 +26,13 @@ sign-off takes as the kit's typical sections.
 
 ## 2 Run
 
-Every figure below comes from one run of `make crossed` on commit 9f3616c on 2026-12-20, which is
+Every figure below comes from one run of `make crossed` on commit 1e39e12 on 2026-12-20, which is
 `signoff sim benches/crossed.toml clkq levels whole` at the five corners on three cores. The clkq and whole
 benches simulate the extracted detector and print `detector_extracted = 1` at every corner. In the whole
 bench the bias, rfclk and clock converter cells are schematics. The levels bench simulates the schematic
-of every cell. The whole bench ran at a skew of 200 ps only.
+of every cell. The whole bench ran at a skew of 200 ps only. The cells and the layout of that commit are
+those of the CI run in README.md. The logic gained copies of three registers after it, which leave its
+function as the logic testbench checks it.
 
 ## 3 Results
 
@@ -38,17 +40,17 @@ The figures of each crossed corner are listed below, as the benches printed them
 
 | Figure | Bench | ss_cold_high | ff_hot_low | tt_hot_high | ss_passives_fast | ff_passives_slow |
 |---|---|---|---|---|---|---|
-| clock_to_q_ps | clkq | 175.09 | 155.23 | 181.49 | 145.88 | 172.60 |
+| clock_to_q_ps | clkq | 175.55 | 155.72 | 182.04 | 146.30 | 173.07 |
 | count_error | whole | -0.202 | -0.202 | -0.202 | -0.202 | -0.202 |
 | n_count | whole | 20 | 20 | 20 | 20 | 20 |
 | d_edge_min_frac | whole | 0.618 | 0.598 | 0.615 | 0.593 | 0.617 |
-| d_edge_max_frac | whole | 0.618 | 0.598 | 0.615 | 0.593 | 0.617 |
-| hold_min_ps | whole | 10864 | 10886 | 10856 | 10869 | 10894 |
-| vce_max_v | whole | 1.4424 | 1.3810 | 1.3594 | 1.4542 | 1.4175 |
-| vbc_fwd_max_v | whole | 0.4015 | 0.3743 | 0.3919 | 0.3745 | 0.4083 |
-| power_mw | whole | 194.59 | 144.91 | 158.49 | 179.36 | 178.51 |
+| d_edge_max_frac | whole | 0.618 | 0.598 | 0.616 | 0.594 | 0.618 |
+| hold_min_ps | whole | 10864 | 10886 | 10855 | 10868 | 10893 |
+| vce_max_v | whole | 1.4428 | 1.3813 | 1.3588 | 1.4543 | 1.4179 |
+| vbc_fwd_max_v | whole | 0.4013 | 0.3739 | 0.3908 | 0.3743 | 0.4085 |
+| power_mw | whole | 205.74 | 153.09 | 167.38 | 189.67 | 188.66 |
 | vce_max_v | levels | 1.3358 | 1.2494 | 1.3577 | 1.3376 | 1.3220 |
-| vbc_fwd_max_v | levels | 0.3540 | 0.3067 | 0.3306 | 0.3156 | 0.3507 |
+| vbc_fwd_max_v | levels | 0.3540 | 0.3067 | 0.3306 | 0.3156 | 0.3506 |
 | vce_max_bias_v | levels | 1.1703 | 0.8473 | 1.3577 | 0.7974 | 1.3220 |
 | rsil_current_of_rating_max | levels | 0.771 | 0.680 | 0.620 | 0.851 | 0.703 |
 | rppd_current_of_rating_max | levels | 0.257 | 0.227 | 0.207 | 0.284 | 0.235 |
@@ -70,13 +72,13 @@ The design rules of the plan and the locked limits are compared with the worst c
 
 | Rule or limit | Bound | Worst crossed figure | Where | Status |
 |---|---|---|---|---|
-| clock_to_q | 400 ps | 181.49 ps | tt_hot_high | met |
+| clock_to_q | 400 ps | 182.04 ps | tt_hot_high | met |
 | count_corners | -1 to 1 count | -0.202 | every corner | met |
-| vce_max | 1.5 V | 1.4542 V | ss_passives_fast, whole | met |
-| Vce over the whole run, every HBT | 1.45 V | 1.4542 V | ss_passives_fast, whole | missed by 4 mV |
+| vce_max | 1.5 V | 1.4543 V | ss_passives_fast, whole | met |
+| Vce over the whole run, every HBT | 1.45 V | 1.4543 V | ss_passives_fast, whole | missed by 4 mV |
 | Static Vce, every HBT | 1.45 V | 1.3577 V | tt_hot_high, levels | met |
 | Bias follower Vce at 100 C and 3.6 V | 1.45 V | 1.3577 V | tt_hot_high, levels | met |
-| Forward Vbc during edges | 0.4 V | 0.4083 V | ff_passives_slow, whole | missed at ss_cold_high and ff_passives_slow |
+| Forward Vbc during edges | 0.4 V | 0.4085 V | ff_passives_slow, whole | missed at ss_cold_high and ff_passives_slow |
 | Static forward Vbc, every HBT | 0.3 V | 0.3540 V | ss_cold_high, levels | missed at every corner |
 | Resistor current | rating | 0.851 of rating | ss_passives_fast, levels | met |
 | Open inputs read at a rail | within 0.1 V of VDDL or 0 | VDDL | every corner | met |
@@ -84,7 +86,7 @@ The design rules of the plan and the locked limits are compared with the worst c
 
 No locked row fails at a crossed corner, so no crossed row is added to the project's configuration. The
 design-rule misses are the ones that the locked corners show too, and they stand in `signoff/pending`
-under level-rule. The power at ss_cold_high is 194.59 mW, above the 190 mW of the power row, which binds
+under level-rule. The power at ss_cold_high is 205.74 mW, above the 190 mW of the power row, which binds
 at the typical corner only.
 
 ## 5 Not run

@@ -188,3 +188,12 @@ as much as the power row allows (188.70 mW at tt), the instant came to 3.0 ps at
 and the shift to 5.5 and 13.0 ps (walk bench at tt and ss_hot before the commit that made the change). A
 matching follower in the data path, ahead of gain2, would put gain2's Vce near 1.8 V, over the 1.5 V limit.
 The stretch row stays missed at ss_hot, with its three attempts in signoff/pending.
+
+## 21 Clock block's supply ramp at ff_cold
+
+The CI run of commit 0790d77 failed the planted fault b_tail_junction_typo, although the model's threshold
+missed its row by 2.5 to 3.7 ps at tt, ss_cold and ss_hot: at ff_cold the model bench stopped, because the
+supply ramp of its rfclk and converter block found a NaN in the temperature of a converter HBT 10 ps into
+the ramp and failed at 50 ps and at 10 ps steps. The same block had needed its 10 ps ramp at ff_cold in
+the nominal run too. A supply ramp now runs a third time at 2 ps steps after a timestep failure, and the
+fault's model bench at ff_cold then gave a threshold error of -1.96 ps.
