@@ -29,9 +29,10 @@ TAIL = 20 * PS
 STOP_CLEARANCE = 5 * PS
 
 # stop time off the grid of maximum steps, and the move of every edge and the stop time
-# for the one rerun of a run that failed on a numerical fault
+# and the maximum step for the one rerun of a run that failed on a numerical fault
 OFF_GRID = 0.37 * MAX_STEP
 RETRY_SHIFT = 0.29 * PS
+RETRY_STEP = 1 * PS
 
 # hold window of an earlier cycle, used for its settled swing
 HOLD_MARGIN = 100 * PS
@@ -277,7 +278,9 @@ def numerical_fault(error, log_path):
 
     ngspice can stop with a timestep too small where a step lands a few yoctoseconds
     short of a breakpoint or of the stop time (8 of 30 samples at tt in one CI run, at
-    3.08 ns), and at 2 ps steps it once wrote one time point twice at a breakpoint.
+    3.08 ns), and at 2 ps steps it once wrote one time point twice at a breakpoint. One
+    sample at ss_hot failed at 2 ps steps on a strobing edge with the edges moved too,
+    and passed at 1 ps steps.
     """
     if isinstance(error, WaveformError):
         return "time does not increase" in str(error)
@@ -389,7 +392,8 @@ xpad    a      b      padal  padbl  vbn    vmid   vcc    0      lvc
 xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
 """
 
-    def deck(self, title, skews, period, swing_a, swing_b, probes, stop, output, shift=0.0):
+    def deck(self, title, skews, period, swing_a, swing_b, probes, stop, output, shift=0.0,
+             step=MAX_STEP):
         start = LEAD + shift + max(0.0, -min(skews))
         edges_a = [start + index * period for index in range(len(skews))]
         edges_b = [edge + skew for edge, skew in zip(edges_a, skews)]
@@ -400,7 +404,7 @@ xflop   ffq    ffqn   vddl   q      vddl   vddl   0      sg13g2_dfrbp_1
         # ngspice -b runs the .tran line again after the control block unless it quits
         text = self.circuit(title, source_a, source_b) + f"""
 .option method=gear reltol=1e-4 num_threads=1 klu
-.tran {MAX_STEP:.3g} {end:.6e} 0 {MAX_STEP:.3g}
+.tran {step:.3g} {end:.6e} 0 {step:.3g}
 
 .control
 save {names}
@@ -434,9 +438,9 @@ quit
                                    f"vb      sb     0      {low}")
             self.start_values = self.start_nodesets(circuit, "start", ".ic")
 
-        for shift in (0.0, RETRY_SHIFT):
+        for shift, step in ((0.0, MAX_STEP), (RETRY_SHIFT, RETRY_STEP)):
             text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
-                                                    probes, stop, output, shift)
+                                                    probes, stop, output, shift, step)
             path = self.folder / output
             try:
                 run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
@@ -447,7 +451,7 @@ quit
                 if shift or not numerical_fault(error, self.folder / f"{name}.log"):
                     raise
                 self.note(f"{name}: {str(error).splitlines()[0][:80]}, run again with every "
-                          f"edge {RETRY_SHIFT / PS:.2f} ps later")
+                          f"edge {RETRY_SHIFT / PS:.2f} ps later at {RETRY_STEP / PS:g} ps steps")
         path.unlink()
         result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level,
                      slew=0.5 * (swing_a + swing_b) / EDGE)

@@ -47,7 +47,7 @@ def curves(folder, output, label):
     axis.set_xlabel("skew minus threshold (ps)")
     axis.set_ylabel("held QP-QN (V)")
     axis.grid(True, linewidth=0.3)
-    save(figure, output / "decision.png", f"Held decision against skew ({source})")
+    save(figure, output / "decision.png", f"Held decision against skew\n{source}")
 
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(data["skew_from_threshold_ps"], data["clock_to_q_ps"], "o-", markersize=3)
@@ -55,7 +55,7 @@ def curves(folder, output, label):
     axis.set_xlabel("skew minus threshold (ps)")
     axis.set_ylabel("clock-to-Q (ps)")
     axis.grid(True, linewidth=0.3)
-    save(figure, output / "clock_to_q.png", f"Clock-to-Q against skew ({source})")
+    save(figure, output / "clock_to_q.png", f"Clock-to-Q against skew\n{source}")
 
 
 def model(folder, output, label):
@@ -67,7 +67,7 @@ def model(folder, output, label):
     axis.set_xlabel("interval S1 to S2 (ps)")
     axis.set_ylabel("count N")
     axis.grid(True, linewidth=0.3)
-    save(figure, output / "count.png", f"Count against interval ({source})")
+    save(figure, output / "count.png", f"Count against interval\n{source}")
 
     profile = table(folder / "model" / "tt" / "inl.csv")
     figure, axis = plt.subplots(figsize=SIZE)
@@ -77,7 +77,7 @@ def model(folder, output, label):
     axis.set_xlabel("code transition (ps)")
     axis.set_ylabel("INL (counts)")
     axis.grid(True, linewidth=0.3)
-    save(figure, output / "inl.png", f"INL against interval ({source})")
+    save(figure, output / "inl.png", f"INL against interval\n{source}")
 
 
 if __name__ == "__main__":

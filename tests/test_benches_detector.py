@@ -453,6 +453,9 @@ def test_run_after_a_timestep_failure_moves_every_edge(signoff, monkeypatch):
     assert message == "deck passed"
     assert len(decks) == 2
     assert first_edge(decks[1]) - first_edge(decks[0]) == pytest.approx(bench.RETRY_SHIFT, abs=1e-18)
+    steps = [float(re.search(r"(?m)^\.tran (\S+) ", deck)[1]) for deck in decks]
+    assert steps == [pytest.approx(bench.MAX_STEP), pytest.approx(bench.RETRY_STEP)]
+    assert bench.RETRY_STEP < bench.MAX_STEP
 
 
 def test_run_fails_after_a_second_timestep_failure(signoff, monkeypatch):

@@ -48,90 +48,51 @@ edge of DONE.
 
 ## 3 Results
 
-The tables below come from the CI run of commit 9f3616c (`.ci/run` on a clean clone with an empty HOME,
-2026-12-20, 36.3 minutes on 8 cores, 222 CPU minutes, last lines SIGNOFF PASS for the drawn detector and
-SIGNOFF OPEN for the front end). The detector rows, the whole circuit and the planted faults run on the
-drawn detector, extracted with its wiring capacitance (the rows `extracted_*` print 1 where the netlist
-held the extracted detector). The bias cell, rfclk and the clock converter are schematics, which is why
-signoff labels every row "on the schematic". Rows without a figure belong to parts that are not built yet,
-and each stands in `signoff/pending` with its reason. The power row includes 6.71 mW of the logic, an
-estimate by OpenSTA on a Yosys synthesis of logic/ with the kit's typical Liberty, because the logic runs
-in d_cosim and draws no supply current there.
-
-The sign-off of the front end (`signoff/vernier.toml`) gave the rows below.
+The table below comes from the CI run of commit 5f1bf83 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-20). The last lines were SIGNOFF PASS for the drawn detector and SIGNOFF OPEN for the front end,
+whose one failing row, slack_slow, stands in `signoff/pending` with its attempts. The detector rows, the whole circuit and the planted faults run on
+the drawn detector, extracted with its wiring capacitance, and the model rows on the real-number model
+fitted in the same run. The bias cell, rfclk and the clock converter are schematics, which is why signoff
+labels every row "on the schematic". The datasheet (doc/datasheet.md) gives every figure at each corner,
+the detector's curves, the logic's flow, the layout and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Decision span: skew span around the detector's own threshold in which the latch misses full swing, 1 GHz | at most 2 | 0.0625 | ps | tt | 0.0625 | 0.0625 | met on the schematic |
-| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | -3.6994 | ps | tt, 3sigma of 30 samples | -3.6994 | 3.0236 | met on the schematic |
-| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.37 | ps | ss_hot | 129.53 | 209.37 | met on the schematic |
+| Decision span: skew span around the detector's own threshold in which the latch misses full swing, 1 GHz | at most 2 | 0.1 | ps | tt | 0.1 | 0.1 | met on the schematic |
+| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | -4.149 | ps | tt, 3sigma of 30 samples | -4.149 | 4.0784 | met on the schematic |
+| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met on the schematic |
 | Whole circuit at typical: counted interval minus skew / 9.9 ps | at least -1, at most 1 | 0.495 | counts | tt skew_ps=500 | -0.202 | 0.495 | met on the schematic |
 | Whole circuit at every corner, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | tt skew_ps=200 | -0.202 | -0.202 | met on the schematic |
-| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4808 | V | ff_cold skew_ps=200 | 1.3258 | 1.4808 | met on the schematic |
-| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 178.48 | mW | tt skew_ps=200 | 178.48 | 178.48 | met on the schematic |
-| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 |  | counts |  |  |  | not measured |
-| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 |  | ps |  |  |  | not measured |
-| Self-checking bench of the logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, routed | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast corner, routed | at least 0 |  | ns |  |  |  | not measured |
-| On-chip variation derate applied to both timing corners | at least 5 |  | % |  |  |  | not measured |
-| Routed with no violation: detailed-route and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 16.73 | ps | ss_hot | 5.7974 | 16.73 | missed on the schematic (stretch) |
+| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4799 | V | ff_cold skew_ps=200 | 1.3265 | 1.4799 | met on the schematic |
+| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 188.87 | mW | tt skew_ps=200 | 188.87 | 188.87 | met on the schematic |
+| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.101 | counts | tt | 0.101 | 0.101 | met on the schematic |
+| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | -0.0878 | ps | tt | -0.0878 | -0.0873 | met on the schematic |
+| Self-checking bench of the logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, routed | at least 0 | -0.0196 | ns | tt | -0.0196 | -0.0196 | missed |
+| Worst setup or hold slack at the fast corner, routed | at least 0 | 0.1028 | ns | tt | 0.1028 | 0.1028 | met |
+| On-chip variation derate applied to both timing corners | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Routed with no violation: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 13.019 | ps | ss_hot | 3.7779 | 13.019 | missed on the schematic (stretch) |
 | Speed: wrong decisions at 1.5 GHz inputs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.1935 | ps | ss_hot | 0.1316 | 0.1935 | met on the schematic |
+| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.188 | ps | tt | 0.088 | 0.188 | met on the schematic |
 | Threshold and offset benches simulate the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Decision-span bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Clock-to-Q bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole-circuit bench simulates the extracted detectors | at least 1 | 1 |  | tt skew_ps=200 | 1 | 1 | met on the schematic |
 
-The drawn detector's own configuration (`signoff/detector.toml`) passed DRC with zero errors, LVS with a
-match, and the row below, on the extracted detector. Its area is 105,098 um2 (227 by 463 um), and its
-wiring adds 2,841 fF. Its nominal threshold at tt is 0.1318 ps, against -0.0314 ps on the schematic
-(`signoff sim signoff/vernier.toml threshold --corner tt --samples 0 --schematic`, same commit).
+All four planted faults were caught: b_tail_as_bleed (systematic_offset), gain1_inputs_swapped (LVS of the
+drawn detector), err_not_reset (logic_reset) and b_tail_junction_typo (model_threshold). The run took
+27.6 minutes on 8 cores, 1650 s of them from build to sign-off, and 142 CPU minutes (140.9 user, 1.3
+system). Its longest whole run took 433 s (tt, 500 ps) on the loaded machine.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Clock-to-Q of the drawn detector, extracted: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.37 | ps | ss_hot | 129.53 | 209.37 | met |
-
-Other figures of the same run are listed below, from the extracted detector except the levels rows, which
-come from the schematic of every cell.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
-|--------|----|---------|--------|---------|-------|
-| Threshold, nominal (ps) | 0.1318 | 0.1317 | 0.1935 | 0.1316 | threshold |
-| Strobe pulse width (ps) | 327.0 | 370.7 | 406.2 | 268.9 | span |
-| Gain at the decision instant (V/V) | 25.30 | 27.06 | 17.66 | 30.06 | span |
-| Noise-limited span, estimate from .noise (ps) | 0.2308 | 0.2171 | 0.2551 | 0.2276 | span |
-| Least abs(QP-QN) over a held cycle (V) | 0.1913 | 0.1955 | 0.1984 | 0.1858 | span |
-| Decision instant after the window's middle, A's swing (ps) | 4.73 | 4.41 | 10.09 | 3.73 | walk |
-| Decision instant after the window's middle, B's swing (ps) | 3.61 | 3.10 | 9.96 | 3.23 | walk |
-| Threshold shift, 200 to 800 mV (ps, stretch) | 7.86 | 7.84 | 16.73 | 5.80 | walk |
-| Wrong decisions at 1.5 GHz (stretch) | 0 | 0 | 0 | 0 | speed |
-| Count N at 200 ps | 20 | 20 | 20 | 20 | whole, 200 ps |
-| D1, D2 change after CLK rise, least (period) | 0.604 | 0.618 | 0.628 | 0.587 | whole, 200 ps |
-| D1, D2 change after CLK rise, most (period) | 0.605 | 0.619 | 0.629 | 0.587 | whole, 200 ps |
-| Largest forward Vbc over the run (V) | 0.3856 | 0.4026 | 0.4126 | 0.3735 | whole, 200 ps |
-| Power of VCC (mW) | 170.92 | 153.72 | 112.73 | 229.88 | whole, 200 ps |
-| Power of VDDL (mW) | 0.85 | 0.61 | 0.51 | 1.56 | whole, 200 ps |
-| Largest static Vce, all states (V) | 1.3175 | 1.3391 | 1.2403 | 1.3537 | levels |
-| Largest static forward Vbc, all states (V) | 0.3341 | 0.3476 | 0.3400 | 0.3246 | levels |
-| Largest rsil current over its rating | 0.769 | 0.761 | 0.557 | 0.950 | levels |
-| Open inputs: D and CLK (V, VDDL rail) | 1.1956 | 1.0800 | 1.0795 | 1.2882 | levels |
-| gain1 tail headroom, least (V) | 0.8019 | 0.4356 | 0.6477 | 1.0534 | levels |
-| Largest sg13_lv stress while VDDL ramps (V) | 1.2003 | 1.0804 | 1.0801 | 1.3018 | levels |
-
-The run missed the CI aim of 30 minutes and 150 CPU minutes: the extracted detector is slower to simulate
-than the schematic, and the 30 offset samples and the walk bench take most of it. Its longest whole run
-took 521 s (tt, 500 ps) on the loaded machine. The stretch row amplitude_walk is missed at ss_hot, where
-the strobe path of the drawn detector decides 10 ps after the window's middle, and the plan's rules of
-0.3 V static and 0.4 V transient forward Vbc are exceeded (0.35 V and 0.41 V). Both stand in
-`signoff/pending`. doc/crossed_corners.md has the corners that no locked corner holds.
-
-Outside CI, 30 mismatch samples of the threshold bench at ss_hot (`signoff sim signoff/vernier.toml
-threshold --corner ss_hot -j 3`, commit 9f3616c, extracted detector) all reached their operating point
-and gave thresholds from -3.29 to +2.89 ps, 1.48 ps sigma, so -4.86 to +4.02 ps at 3 sigma about the
-mean. In the CI run one sample at tt needed its supply ramp run again at 10 ps steps.
+Open items besides slack_slow are the stretch row amplitude_walk, missed at ss_hot after three attempts,
+and three budgets of the plan: the decision instant within 2 ps of the window's middle (7.41 ps at
+ss_hot), the strobe pulse of 200 to 400 ps (406.3 ps at ss_hot) and the forward-Vbc rules (0.4110 V
+during edges at ss_hot against 0.4 V, 0.3476 V static at ss_cold against 0.3 V). All stand in
+`signoff/pending`, and doc/crossed_corners.md has the corners that no locked corner holds. Outside CI, 30
+mismatch samples at ss_hot all reached a threshold, -5.46 to +5.38 ps at 3 sigma (doc/datasheet.md,
+section 11).
 
 ## 4 Layout
 

@@ -91,58 +91,112 @@ The corners of the sign-off are named by their purpose.
 
 ## 5 Electrical characteristics
 
-The figures in this section come from the CI run of commit {{COMMIT}} ({{CIRUN}}). Every detector row and
-the whole circuit run on the drawn detector, extracted with its wiring capacitance. The bias cell, rfclk
-and the clock converter are schematics, which is why the sign-off labels every row "on the schematic".
+The figures in this section come from the CI run of commit 5f1bf83 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-20, 27.6 minutes on 8 cores and 142 CPU minutes). Every detector row and the whole
+circuit run on the drawn detector, extracted with its wiring capacitance. The bias cell, rfclk and the
+clock converter are schematics, which is why the sign-off labels every row "on the schematic".
 The model rows come from the real-number model, whose parameters the same run fitted to block
-simulations at each corner. The power row includes {{LOGICPOWER}} mW of the logic, an estimate by OpenSTA
+simulations at each corner. The power row includes 6.89 mW of the logic, an estimate by OpenSTA
 on a Yosys synthesis with the typical Liberty, because the logic runs in d_cosim and draws no supply
 current there.
 
 The sign-off of the front end held the rows of the specification as below.
 
-{{ROWS}}
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Decision span: skew span around the detector's own threshold in which the latch misses full swing, 1 GHz | at most 2 | 0.1 | ps | tt | 0.1 | 0.1 | met on the schematic |
+| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | -4.149 | ps | tt, 3sigma of 30 samples | -4.149 | 4.0784 | met on the schematic |
+| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met on the schematic |
+| Whole circuit at typical: counted interval minus skew / 9.9 ps | at least -1, at most 1 | 0.495 | counts | tt skew_ps=500 | -0.202 | 0.495 | met on the schematic |
+| Whole circuit at every corner, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | tt skew_ps=200 | -0.202 | -0.202 | met on the schematic |
+| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4799 | V | ff_cold skew_ps=200 | 1.3265 | 1.4799 | met on the schematic |
+| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 188.87 | mW | tt skew_ps=200 | 188.87 | 188.87 | met on the schematic |
+| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.101 | counts | tt | 0.101 | 0.101 | met on the schematic |
+| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | -0.0878 | ps | tt | -0.0878 | -0.0873 | met on the schematic |
+| Self-checking bench of the logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow corner, routed | at least 0 | -0.0196 | ns | tt | -0.0196 | -0.0196 | missed |
+| Worst setup or hold slack at the fast corner, routed | at least 0 | 0.1028 | ns | tt | 0.1028 | 0.1028 | met |
+| On-chip variation derate applied to both timing corners | at least 5 | 5 | % | tt | 5 | 5 | met |
+| Routed with no violation: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 13.019 | ps | ss_hot | 3.7779 | 13.019 | missed on the schematic (stretch) |
+| Speed: wrong decisions at 1.5 GHz inputs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
+| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.188 | ps | tt | 0.088 | 0.188 | met on the schematic |
+| Threshold and offset benches simulate the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Decision-span bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Clock-to-Q bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole-circuit bench simulates the extracted detectors | at least 1 | 1 |  | tt skew_ps=200 | 1 | 1 | met on the schematic |
 
 The drawn detector's own sign-off held the rows below, with zero DRC errors and an LVS match.
 
-{{DETECTOR}}
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Clock-to-Q of the drawn detector, extracted: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met |
 
 The figures of the same run at each corner are listed below. The tables are printed by `doc/tables.py`
 from the run's folder.
 
-{{CORNERS}}
+| Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Threshold, nominal (ps) | 0.1880 | 0.0880 | 0.1875 | 0.0880 | threshold |
+| Decision span (ps) | 0.1000 | 0.1000 | 0.1000 | 0.1000 | span |
+| Noise-limited span, estimate from .noise (ps) | 0.2308 | 0.2171 | 0.2551 | 0.2276 | span |
+| Gain at the decision instant (V/V) | 25.42 | 27.17 | 17.75 | 30.21 | span |
+| Strobe pulse width (ps) | 327.1 | 370.9 | 406.3 | 269.0 | span |
+| Least abs(QP-QN) over a held cycle (V) | 0.1956 | 0.1994 | 0.2014 | 0.1911 | span |
+| Clock-to-Q, largest of four cases (ps) | 159.85 | 175.84 | 209.95 | 129.90 | clkq |
+| Decision instant after the window's middle, A (ps) | 2.98 | 2.58 | 7.41 | 2.18 | walk |
+| Decision instant after the window's middle, B (ps) | 1.66 | 1.29 | 7.32 | 1.56 | walk |
+| Threshold shift, 200 to 800 mV (ps, stretch) | 5.50 | 5.42 | 13.02 | 3.78 | walk |
+| Wrong decisions at 1.5 GHz (stretch) | 0 | 0 | 0 | 0 | speed |
+| Count N at 200 ps | 20 | 20 | 20 | 20 | whole |
+| Count error at 200 ps (counts) | -0.202 | -0.202 | -0.202 | -0.202 | whole |
+| D1, D2 change after CLK rise, least (period) | 0.605 | 0.618 | 0.629 | 0.587 | whole |
+| D1, D2 change after CLK rise, most (period) | 0.605 | 0.619 | 0.630 | 0.588 | whole |
+| Largest Vce over the run (V) | 1.4356 | 1.4437 | 1.3265 | 1.4799 | whole |
+| Largest forward Vbc over the run (V) | 0.3924 | 0.4028 | 0.4110 | 0.3813 | whole |
+| Power of VCC (mW) | 181.14 | 162.89 | 119.29 | 243.65 | whole |
+| Power of VDDL (mW) | 0.85 | 0.61 | 0.51 | 1.56 | whole |
+| Model threshold (ps) | 0.0732 | 0.0635 | 0.0732 | 0.0732 | model |
+| Model threshold minus extracted (ps) | -0.0878 | -0.0875 | -0.0873 | -0.0877 | model |
+| INL of the model, 0 to 900 ps (counts) | 0.101 | 0.101 | 0.101 | 0.101 | model |
+
+The decision span reads 0.1 ps, the resolution of the threshold search, at every corner, because the
+latch reaches full swing at both ends of the final bracket. Section 6 resolves it further, and the
+noise-limited estimate is the practical figure.
 
 ## 6 Detector curves
 
 The held output and the clock-to-Q of the extracted detector at tt are plotted below against the skew's
 distance from the threshold. Each point is a decision that changes the output: below the threshold after
 two decisions of 1, as in operation, and above the threshold after two decisions of 0, each side measured
-from its own threshold. The two thresholds differ by {{HYSTERESIS}} ps, the latch's hysteresis referred
-to the pads. In a noiseless transient the output reaches full swing within {{FINEST}} ps of the
-threshold, and the clock-to-Q stays within {{CLKQSPREAD}}, because the slave passes only once the master
-has regenerated. The noise of the gain chain sets the practical span, about {{NOISESPAN}} ps at tt by the
+from its own threshold. The two thresholds differ by 0.011 ps, the detector's hysteresis referred
+to the pads. In a noiseless transient the output reaches full swing within 0.0015 ps of the
+threshold, and the clock-to-Q stays within 157.1 to 160.2 ps, because the slave passes only once the master
+has regenerated. The noise of the gain chain sets the practical span, about 0.23 ps at tt by the
 estimate from .noise in section 5.
 
 ![held decision against skew](decision.png)
 
 ![clock-to-Q against skew](clock_to_q.png)
 
-The curves come from `make plots` ({{PLOTRUN}}), which runs the curves bench (`benches/curves.py`) and the
-model bench at tt.
+The curves come from `make plots` at commit 5f1bf83, which runs the curves bench (`benches/curves.py`)
+and the model bench at tt.
 
 ## 7 Timing
 
-The detector's timing at tt is summarised below. The limits hold at every corner, as section 5 shows.
+The detector's timing at tt is summarised below, with the specification's limit or the plan's budget for
+each step and the worst corner.
 
-| Step | tt | Limit |
-|------|----|-------|
-| pads to latch input, A and B paths (model fit) | {{DELAYS}} | |
-| decision instant after B's crossing (model fit) | {{STROBE}} ps | |
-| decision instant after the window's middle, A's and B's swing | {{INSTANT}} ps | 2 ps, design rule |
-| strobe pulse width | {{PULSE}} ps | 200 to 400 ps, design rule |
-| strobing edge to the latch output crossing | {{CLKQ}} ps | 400 ps |
-| B's crossing to D, full input (model fit) | {{BTOQ}} ps | |
-| D1, D2 change after CLK's rising edge | {{DEDGE}} of the period | 0.25 to 0.75 |
+| Step | tt | Worst corner | Bound |
+|------|----|--------------|-------|
+| pads to latch input, A and B paths (model fit) | 37.65 and 37.17 ps | | |
+| decision instant after B's crossing (model fit) | 44.44 ps | | |
+| decision instant after the window's middle, A's and B's swing | 2.98 and 1.66 ps | 7.41 ps, ss_hot | 2 ps (plan), missed |
+| strobe pulse width | 327.1 ps | 406.3 ps, ss_hot | 200 to 400 ps (plan), missed at ss_hot |
+| strobing edge to the latch output crossing | 159.85 ps | 209.95 ps, ss_hot | 400 ps (specification) |
+| B's crossing to D, full input (model fit) | 318.9 ps | | |
+| D1, D2 change after CLK's rising edge | 0.605 to 0.605 of the period | 0.587 to 0.630 over the corners | 0.25 to 0.75 (plan) |
 
 The logic's latencies are counted in CLK edges and hold for its default parameters.
 
@@ -168,12 +222,15 @@ four corners. The flow's figures in the same CI run are below.
 
 | Figure | Value |
 |--------|-------|
-{{FLOW}}
+| worst slack, slow Liberty, derated | -0.0196 ns |
+| worst slack, fast Liberty, derated | 0.1028 ns |
+| derate | 5 % |
+| detailed-route and antenna violations | 0 |
 
-The slow corner misses by {{SLOWMISS}} ps, on paths from finish[3] to N and from the count enable to
+The slow corner misses by 20 ps, on paths from finish[3] to N and from the count enable to
 the low digit, through a buffer and one or two gates, against 0.3 to 0.4 ns of clock-to-Q and 0.26 ns of
 setup of the slow Liberty. The row stands open with its attempts (section 11). The testbench around the
-model reported {{LOGICFAIL}} failed checks, and the reset test {{RESETUNK}} unknown outputs.
+model reported 0 failed checks, and the reset test 0 unknown outputs.
 
 ## 9 Layout
 
@@ -185,12 +242,17 @@ converter sit on the axis.
 
 | Figure | Value |
 |--------|-------|
-| area | {{AREA}} um2 |
-| wiring capacitance, extracted | {{WIRING}} fF |
+| area | 107,370 um2 |
+| wiring capacitance, extracted | 2,907 fF |
 | DRC errors | 0 |
 | LVS | match |
-| threshold at tt, schematic | {{SCHEMTH}} ps |
-| threshold at tt, extracted | {{EXTTH}} ps |
+| threshold at tt, schematic | -0.0501 ps |
+| threshold at tt, extracted | 0.1880 ps |
+
+The schematic threshold comes from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0
+--schematic` at commit 5f1bf83, and the extracted one from the CI run. The extracted netlist loads AL
+and BL, and the two sides of the gain1 and gain2 outputs, with unequal wiring capacitance, which the
+schematic lacks.
 
 ![drawn detector](detector_layout.png)
 
@@ -207,20 +269,34 @@ and latch as loads, the latch and converter on a held input, and rfclk with its 
 extracted wiring capacitance of the drawn detector on its nets. The fit checks that the fitted model
 reproduces the block runs it came from. The parameters of the same CI run are below.
 
-{{PARAMS}}
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| A path delay (ps) | 37.65 | 39.77 | 55.08 | 28.85 |
+| B path delay (ps) | 37.17 | 39.36 | 54.53 | 28.41 |
+| decision instant after B (ps) | 44.44 | 47.35 | 62.82 | 34.73 |
+| gain, pads to latch input (V/V) | 29.04 | 31.46 | 20.61 | 33.37 |
+| offset at the pads (mV) | 1.639 | 1.385 | 1.879 | 1.474 |
+| latch input swing (V) | 0.315 | 0.325 | 0.325 | 0.307 |
+| latch offset (mV) | 0.099 | 0.096 | -0.038 | 0.195 |
+| latch hysteresis (mV) | 0.080 | 0.081 | 0.137 | 0.073 |
+| regeneration time constant (ps) | 5.11 | 5.87 | 8.32 | 3.61 |
+| B to Q, full input (ps) | 318.9 | 385.0 | 449.7 | 245.1 |
+| RF fall to CLK rise (ps) | 199.2 | 241.2 | 295.3 | 148.5 |
+| timing noise, estimate from .noise (ps) | 0.0369 | 0.0361 | 0.0439 | 0.0343 |
 
 Three model detectors with the real logic count every skew from 0 to 900 ps in 1 ps steps. The model's
 threshold is predicted from the fitted parameters by its own search and compared with the threshold of
-the extracted detector found in the same run. Both agree within {{THERR}} ps at every corner, and the
-largest INL is {{INLMAX}} count, most of which is the 1 ps step of the sweep against the 9.90 ps count.
+the extracted detector found in the same run. Both agree within 0.09 ps at every corner, and the
+largest INL is 0.101 count, most of which is the 1 ps step of the sweep against the 9.90 ps count.
 
 ![count against interval](count.png)
 
 ![INL against interval](inl.png)
 
-The model hides no regeneration behind the slave, so for inputs of a few millivolts it puts Q 16 to 40 ps
-later than the block runs. It takes one clock-to-Q for both edges of Q, which differ by up to 22 ps at
-ss_cold. Neither affects the rows, because the logic samples D near the middle of the CLK period.
+The model hides no regeneration behind the slave, so for inputs of a few millivolts it puts Q 16 to 50 ps
+later than the block runs, which the model bench's journal of the same run lists. It takes one clock-to-Q
+for both edges of Q, which differ by up to 22 ps at ss_cold. Neither moves a count, because the logic
+samples D near the middle of the CLK period.
 
 ## 11 Open items and runs not made
 
@@ -228,13 +304,18 @@ The items below are open, each with its reason in `signoff/pending`.
 
 | Item | Figure | Bound | Status |
 |------|--------|-------|--------|
-| slack_slow | {{SLACKSLOW}} ns | 0 ns or more | missed after five attempts |
-| amplitude_walk (stretch) | {{WALKMAX}} ps at ss_hot | 10 ps | missed at ss_hot after three attempts |
-| decision instant, design rule | {{INSTANTMAX}} ps at ss_hot | 2 ps | missed at tt and ss_hot |
-| forward Vbc, design rules | {{VBCMAX}} V during edges | 0.4 V static 0.3 V | exceeded (level-rule) |
+| slack_slow | -0.0196 ns | 0 ns or more | missed after five attempts |
+| amplitude_walk (stretch) | 13.02 ps at ss_hot | 10 ps | missed at ss_hot after three attempts |
+| decision instant, plan | 7.41 ps at ss_hot | 2 ps | missed at every corner |
+| strobe pulse width, plan | 406.3 ps at ss_hot | 200 to 400 ps | missed at ss_hot |
+| forward Vbc during edges, plan | 0.4110 V at ss_hot | 0.4 V | exceeded at ss_cold and ss_hot |
+| static forward Vbc, plan | 0.3476 V at ss_cold | 0.3 V | exceeded at every corner |
 
 The crossed supply and temperature corners (doc/crossed_corners.md) were run with the clkq, levels and
 whole benches only, outside CI. Mismatch samples were run at tt in CI (30 seeds) and at ss_hot once
-outside CI. The whole circuit was run at 200 ps at every corner and at 50, 200 and 500 ps at tt, not over
+outside CI (`signoff sim signoff/vernier.toml threshold --corner ss_hot`, on the tree of the final commit
+before its CI run). There all 30 samples reached a threshold, from -4.34 to +3.16 ps with 1.81 ps sigma,
+which is -5.46 to +5.38 ps at 3 sigma about the mean, and sample 16 needed one run repeated at 1 ps
+steps. The whole circuit was run at 200 ps at every corner and at 50, 200 and 500 ps at tt, not over
 the whole range on transistors, which the model covers. The out-phase mode, averaging over several beats,
 the register interface, a trimmed input offset and a one-shot trigger path are not part of this design.

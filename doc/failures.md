@@ -166,7 +166,9 @@ the last cycle's edge corner, 2.013 ns: one threshold run wrote the same time po
 the planted-fault copy stopped with a timestep too small there. The benches went back to 1 ps. Because
 2 ps halves the CPU time of a run (97 against 208 CPU seconds for one threshold search at tt, same
 threshold), they run at 2 ps again from commit e8f3f67, and a run that fails with a timestep too small or a
-repeated time point is run once more with every edge 0.29 ps later.
+repeated time point is run once more with every edge 0.29 ps later. In a 30-sample run at ss_hot outside CI
+(commit 5f1bf83) sample 16 failed both ways on a strobing edge, 2.013 ns into its seventh run, and passed
+at 1 ps steps, so the rerun also takes 1 ps steps.
 
 ## 19 No gain at ss_hot
 
