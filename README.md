@@ -84,7 +84,10 @@ the detector's curves, the logic's flow, the layout and the model.
 All four planted faults were caught: b_tail_as_bleed (systematic_offset), gain1_inputs_swapped (LVS of the
 drawn detector), err_not_reset (logic_reset) and b_tail_junction_typo (model_threshold). The run took
 27.6 minutes on 8 cores, 1650 s of them from build to sign-off, and 142 CPU minutes (140.9 user, 1.3
-system). Its longest whole run took 433 s (tt, 500 ps) on the loaded machine.
+system). Its longest whole run took 433 s (tt, 500 ps) on the loaded machine. The CI run of commit
+797ed50, which adds the rerun at 1 ps steps and the documents, gave the same rows and the same tables of
+the datasheet, in 24.4 minutes (1457 s from build to sign-off) and 126 CPU minutes (124.5 user, 1.1
+system), with its longest whole run at 404 s.
 
 Open items besides slack_slow are the stretch row amplitude_walk, missed at ss_hot after three attempts,
 and three budgets of the plan: the decision instant within 2 ps of the window's middle (7.41 ps at

@@ -92,7 +92,8 @@ The corners of the sign-off are named by their purpose.
 ## 5 Electrical characteristics
 
 The figures in this section come from the CI run of commit 5f1bf83 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-20, 27.6 minutes on 8 cores and 142 CPU minutes). Every detector row and the whole
+empty HOME, 2026-12-20, 27.6 minutes on 8 cores and 142 CPU minutes). The CI run of commit 797ed50 gave
+the same rows and tables. Every detector row and the whole
 circuit run on the drawn detector, extracted with its wiring capacitance. The bias cell, rfclk and the
 clock converter are schematics, which is why the sign-off labels every row "on the schematic".
 The model rows come from the real-number model, whose parameters the same run fitted to block
