@@ -293,6 +293,30 @@ def numerical_fault(error, log_path):
     return "timestep too small" in log.lower()
 
 
+def run_retried(deck, folder, name, output, probes, note, min_points=100,
+                steps=(MAX_STEP, RETRY_STEP)):
+    """Run a transient deck and read its wrdata output, once more after a numerical fault.
+
+    deck(shift, step) returns (text, end, extra) for a run moved shift later at maximum
+    steps of step. The first run takes no shift and the first of steps, the rerun
+    RETRY_SHIFT and the second. Returns (time, waves, extra) of the run that passed.
+    """
+    path = Path(folder) / output
+    for shift, step in zip((0.0, RETRY_SHIFT), steps):
+        text, end, extra = deck(shift, step)
+        try:
+            run_ngspice(text, folder, name, outputs=[output])
+            time, waves = load_wrdata(path, probes, min_points=min_points, span=(0.0, end))
+            break
+        except (SimulationError, WaveformError) as error:
+            if shift or not numerical_fault(error, Path(folder) / f"{name}.log"):
+                raise
+            note(f"{name}: {str(error).splitlines()[0][:80]}, run again "
+                 f"{RETRY_SHIFT / PS:.2f} ps later at {steps[1] / PS:g} ps steps")
+    path.unlink()
+    return time, waves, extra
+
+
 def run_ramp(deck, folder, name, outputs, note):
     """Run a supply-ramp deck, deck(step) for its maximum step, with a finer step after a
     timestep failure.
@@ -438,21 +462,13 @@ quit
                                    f"vb      sb     0      {low}")
             self.start_values = self.start_nodesets(circuit, "start", ".ic")
 
-        for shift, step in ((0.0, MAX_STEP), (RETRY_SHIFT, RETRY_STEP)):
+        def deck(shift, step):
             text, edges_a, edges_b, end = self.deck(title, skews, period, swing_a, swing_b,
                                                     probes, stop, output, shift, step)
-            path = self.folder / output
-            try:
-                run_ngspice(self.with_nodesets(text, self.start_values), self.folder, name,
-                            outputs=[output])
-                time, waves = load_wrdata(path, probes, min_points=100, span=(0.0, end))
-                break
-            except (SimulationError, WaveformError) as error:
-                if shift or not numerical_fault(error, self.folder / f"{name}.log"):
-                    raise
-                self.note(f"{name}: {str(error).splitlines()[0][:80]}, run again with every "
-                          f"edge {RETRY_SHIFT / PS:.2f} ps later at {RETRY_STEP / PS:g} ps steps")
-        path.unlink()
+            return self.with_nodesets(text, self.start_values), end, (edges_a, edges_b)
+
+        time, waves, (edges_a, edges_b) = run_retried(deck, self.folder, name, output, probes,
+                                                      self.note)
         result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level,
                      slew=0.5 * (swing_a + swing_b) / EDGE)
         line = f"{name}  {label:<24s}  skews " + " ".join(f"{skew / PS:+9.4f}" for skew in skews)

@@ -13,10 +13,10 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from detector_bench import (EDGE, LEAD, PERIOD, PS, READ_DELAY, RETRY_SHIFT,  # noqa: E402
-                            SWING, Bench, clock, corners, numerical_fault, stop_time)
-from measure import (MeasureError, SimulationError, WaveformError, crossings,  # noqa: E402
-                     held_value, load_wrdata, nearest_crossing, run_ngspice, value_at)
+from detector_bench import (EDGE, LEAD, PERIOD, PS, READ_DELAY, SWING, Bench,  # noqa: E402
+                            clock, corners, run_retried, stop_time)
+from measure import (MeasureError, crossings, held_value, nearest_crossing,  # noqa: E402
+                     run_ngspice, value_at)
 
 PARAMETERS = ("delay_a_ps", "delay_b_ps", "strobe_ps", "gain", "offset_v", "swing_v",
               "latch_offset_v", "hysteresis_v", "tau_ps", "clkq_ps", "noise_ps", "clock_ps")
@@ -338,11 +338,11 @@ xbias   ib     vbn    vr     vmid   vcc    0      bias
         output = f"{name}.txt"
         names = " ".join(probes)
 
-        def deck(shift):
+        def deck(shift, step):
             end = block_stop(earliest + shift, breakpoints)
             text = circuit + f"""
 .option method=gear reltol=1e-4 num_threads=1 klu
-.tran {MAX_STEP:.3g} {end:.6e} 0 {MAX_STEP:.3g}
+.tran {step:.3g} {end:.6e} 0 {step:.3g}
 
 .control
 save {names}
@@ -354,21 +354,10 @@ quit
 .endc
 .end
 """
-            return self.bench.with_nodesets(text, self.starts[block]), end
+            return self.bench.with_nodesets(text, self.starts[block]), end, None
 
-        path = self.bench.folder / output
-        for shift in (0.0, RETRY_SHIFT):
-            text, end = deck(shift)
-            try:
-                run_ngspice(text, self.bench.folder, name, outputs=[output])
-                time, waves = load_wrdata(path, probes, min_points=50, span=(0.0, end))
-                break
-            except (SimulationError, WaveformError) as error:
-                if shift or not numerical_fault(error, self.bench.folder / f"{name}.log"):
-                    raise
-                self.bench.note(f"{name}: {str(error).splitlines()[0][:80]}, run again "
-                                f"{RETRY_SHIFT / PS:.2f} ps longer")
-        path.unlink()
+        time, waves, _ = run_retried(deck, self.bench.folder, name, output, probes,
+                                     self.bench.note, min_points=50, steps=(MAX_STEP, MAX_STEP))
         self.bench.note(f"{name}  {label}")
         return time, waves
 

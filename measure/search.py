@@ -94,7 +94,11 @@ def search_threshold(decide, low, high, steps):
     decide returns 0 or 1. Returns the finished Bisection, whose estimate is
     the threshold and whose width is the final bracket.
     """
-    search = Bisection(low, high, decide(low), decide(high), steps)
+    return _bisect(Bisection(low, high, decide(low), decide(high), steps), decide)
+
+
+def _bisect(search, decide):
+    """Spend the runs of a Bisection on decide at its midpoints; returns the search."""
     while not search.finished:
         skew = search.propose()
         search.record(skew, decide(skew))
@@ -126,11 +130,7 @@ def search_near(decide, center, reach, limit, resolution):
     if (decision_low, decision_high) == (1, 0):
         raise SearchError(f"decision falls with skew, from 1 at {low:.6e} s to 0 at {high:.6e} s")
     steps = max(0, math.ceil(math.log2((high - low) / resolution) - 1e-9))
-    search = Bisection(low, high, decision_low, decision_high, steps)
-    while not search.finished:
-        skew = search.propose()
-        search.record(skew, decide(skew))
-    return search
+    return _bisect(Bisection(low, high, decision_low, decision_high, steps), decide)
 
 
 # ------------------------------------------------------------------------------
