@@ -77,7 +77,8 @@ vstart  start  0      pwl(0 0 {tstart} 0 {tstart+100p} {vddl})
 .meas tran i_vddl avg i(vddl) from={tstart} to={tpower}
 
 * 3 ps steps moved Vce by 1 mV and forward Vbc by 3 mV at most against 2 ps at the four
-* corners, left every count alone and took a quarter less CPU time; 5 ps steps abort.
+* corners, left every count alone and took a quarter less CPU time (this bench at 200 ps,
+* extracted detector, tree of commit 5f1bf83 with either step); 5 ps steps abort.
 .option method=gear reltol=1e-3 klu
 .tran 1p {tstop} 0 3p
 

@@ -5,8 +5,9 @@
 
 * master strobe followers, one Vbe down for the clock pair
 * Their falling edge slews the clock pair's base charge, the tail's drain and about 27 fF
-* of wiring. At 0.5 mA the drawn detector decided 4.7 ps after the window's middle at tt,
-* and at 1.0 mA 3.0 ps. More current would break the power row.
+* of wiring. At 0.5 mA the extracted detector decided 4.7 ps after the window's middle at
+* tt, and at 1.0 mA 3.0 ps (walk bench, CI runs of commits 9f3616c and 5f1bf83). More
+* current would break the power row.
 xqfp    VCC    CKP    ckpl   VEE  npn13G2
 xqfn    VCC    CKN    ckpn   VEE  npn13G2
 xmfp    ckpl   VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  $ 1.0 mA

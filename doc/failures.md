@@ -186,8 +186,8 @@ and 10.1 ps at ss_hot (CI run of commit 9f3616c), against 0.17 ps at tt on the s
 threshold shift at ss_hot reached 16.7 ps. The master's strobe followers in the latch carry the falling
 edge of the strobe on their 0.5 mA tails, into the clock pair's base charge, the tails' drains and about
 27 fF of wiring, and they are the one stage of the strobe path without a twin in the data path. At 1.0 mA,
-as much as the power row allows (188.70 mW at tt), the instant came to 3.0 ps at tt and 7.4 ps at ss_hot,
-and the shift to 5.5 and 13.0 ps (walk bench at tt and ss_hot before the commit that made the change). A
+as much as the power row allows (188.87 mW at tt in the same run), the instant came to 3.0 ps at tt and 7.4 ps at ss_hot,
+and the shift to 5.5 and 13.0 ps (walk bench, extracted detector, CI run of commit 5f1bf83). A
 matching follower in the data path, ahead of gain2, would put gain2's Vce near 1.8 V, over the 1.5 V limit.
 The stretch row stays missed at ss_hot, with its three attempts in signoff/pending.
 
@@ -199,3 +199,30 @@ supply ramp of its rfclk and converter block found a NaN in the temperature of a
 the ramp and failed at 50 ps and at 10 ps steps. The same block had needed its 10 ps ramp at ff_cold in
 the nominal run too. A supply ramp now runs a third time at 2 ps steps after a timestep failure, and the
 fault's model bench at ff_cold then gave a threshold error of -1.96 ps.
+
+## 22 Latch-up and oxide spacing after the taller follower tails
+
+The 1.0 mA master strobe followers got tails of 200 um with 20 um fingers, which kept the latch's tail
+row as wide as before but made it 10 um taller. KLayout's DRC then found two LU.b errors, N+ active more
+than 20 um from a substrate tie at the slave followers beside them, because the band above had moved away.
+A substrate tie now sits beside each slave follower. Packed against the tails it broke TGO.b, 0.27 um
+between thick-gate oxide and other active, so each tie keeps 0.3 um from its neighbours (DRC 0 and LVS
+match in the CI run of commit 5f1bf83).
+
+## 23 Routed logic short of the slow corner
+
+The first routed logic missed the kit's slow Liberty (1.08 V, 125 C) with the 5 % derate by 52 ps, on
+register-to-register paths from high-fanout registers (start pulse to the timer, carry to the high digit,
+running to full) through a fanout buffer and two gates. Copies of those registers brought it to -19.6 ps
+(flow bench, CI run of commit 5f1bf83). Yosys merged the first copies back into one register, and keep on
+each copy's always block stopped that. The remaining paths, finish[3] to N and the count enable to the
+low digit, still miss, and the row stands in signoff/pending with its five attempts.
+
+## 24 Model fit on a chain far from zero
+
+With the planted junction-area fault the model's data chain had its zero near -2.5 ps, so its three skew
+runs at -0.5, 0 and +0.5 ps saturated and missed the fit's own linearity check (242 mV against 239 mV
+predicted at +0.08 ps, scratch run of the model bench at tt). The bench stopped instead of printing a
+threshold error. The skew runs now straddle the zero that the lone-edge runs predict, and the fault's
+model bench gave -2.52 ps at tt.
+

@@ -157,5 +157,5 @@ cells' grid, and no decap cells are used as fill.
 
 The slow Liberty (1.08 V, 125 C) leaves the worst paths 20 ps short of the 0.99 ns period: finish[3] to N
 and the count enable to the low digit, through a buffer and one or two gates, against 0.3 to 0.4 ns of
-clock-to-Q and 0.26 ns of setup. The row stands in `signoff/pending` with its attempts. The figures of the
-CI run are in the datasheet (doc/datasheet.md).
+clock-to-Q and 0.26 ns of setup (flow bench, CI run of commit 5f1bf83). The row stands in `signoff/pending`
+with its attempts. The figures of that run are in the datasheet (doc/datasheet.md).
