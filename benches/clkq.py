@@ -27,8 +27,9 @@ def delay(bench, threshold, label, offsets):
     decided = [run.decision(cycle) for cycle in range(len(offsets))]
     if decided != expected:
         raise MeasureError(f"case {label} decided {decided}, not {expected}")
+    direction = "rising" if expected[-1] else "falling"
     return clock_to_q(run.time, run.waves["v(b)"], *(run.waves[name] for name in LATCH),
-                      bench.level, run.strobes[-1], READ_DELAY)
+                      bench.level, run.strobes[-1], READ_DELAY, direction)
 
 
 def measure(bench):

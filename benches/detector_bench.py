@@ -259,18 +259,20 @@ def last_values(raw):
 
 
 def detector_is_extracted(netlist):
-    """True when the detector of a sign-off netlist is flat, as extracted, not the schematic.
+    """True when the detector of a sign-off netlist is the extracted one, not the schematic.
 
-    The schematic detector only instantiates the leaf cells, while the extracted one holds
-    the devices themselves. The detector comes from the sign-off netlist alone: a second
-    definition from cells/ would silently replace the extracted one.
+    The schematic detector only instantiates the leaf cells. The extracted one holds the
+    devices themselves and the wiring capacitors that Magic writes as C elements, which a
+    flat netlist without parasitics lacks. The detector comes from the sign-off netlist
+    alone: a second definition from cells/ would silently replace the extracted one.
     """
     body = re.search(r"(?ims)^\s*\.subckt\s+detector\b(.*?)^\s*\.ends", netlist)
     if not body:
         raise MeasureError("the netlist holds no detector")
     instances = re.findall(r"(?im)^\s*x\S*\s.*?\b(lvc|gain1|gain2|strobe|latch|cml2cmos)\s*$",
                            body.group(1))
-    return not instances
+    capacitors = re.findall(r"(?im)^\s*c\S*\s+\S+\s+\S+\s+\S+", body.group(1))
+    return bool(capacitors) and not instances
 
 
 def numerical_fault(error, log_path):
@@ -293,13 +295,14 @@ def numerical_fault(error, log_path):
     return "timestep too small" in log.lower()
 
 
-def run_retried(deck, folder, name, output, probes, note, min_points=100,
+def run_retried(deck, folder, name, output, probes, repeated, min_points=100,
                 steps=(MAX_STEP, RETRY_STEP)):
     """Run a transient deck and read its wrdata output, once more after a numerical fault.
 
     deck(shift, step) returns (text, end, extra) for a run moved shift later at maximum
     steps of step. The first run takes no shift and the first of steps, the rerun
-    RETRY_SHIFT and the second. Returns (time, waves, extra) of the run that passed.
+    RETRY_SHIFT and the second. repeated(text) is called once for the rerun, with a
+    line for the journal. Returns (time, waves, extra) of the run that passed.
     """
     path = Path(folder) / output
     for shift, step in zip((0.0, RETRY_SHIFT), steps):
@@ -311,15 +314,15 @@ def run_retried(deck, folder, name, output, probes, note, min_points=100,
         except (SimulationError, WaveformError) as error:
             if shift or not numerical_fault(error, Path(folder) / f"{name}.log"):
                 raise
-            note(f"{name}: {str(error).splitlines()[0][:80]}, run again "
-                 f"{RETRY_SHIFT / PS:.2f} ps later at {steps[1] / PS:g} ps steps")
+            repeated(f"{name}: {str(error).splitlines()[0][:80]}, run again "
+                     f"{RETRY_SHIFT / PS:.2f} ps later at {steps[1] / PS:g} ps steps")
     path.unlink()
     return time, waves, extra
 
 
-def run_ramp(deck, folder, name, outputs, note):
+def run_ramp(deck, folder, name, outputs, repeated):
     """Run a supply-ramp deck, deck(step) for its maximum step, with a finer step after a
-    timestep failure.
+    timestep failure. repeated(text) is called once for every rerun.
 
     About one mismatch sample in 30 stops with a timestep too small within the first
     100 ps of a ramp at 50 ps steps, while the same sample ramps at 10 ps steps. The
@@ -333,7 +336,7 @@ def run_ramp(deck, folder, name, outputs, note):
             log = (Path(folder) / f"{name}.log").read_text(errors="replace")
             if step == RAMP_STEPS[-1] or "timestep too small" not in log.lower():
                 raise
-            note(f"{name}: timestep too small at {step} steps, ramp run again")
+            repeated(f"{name}: timestep too small at {step} steps, ramp run again")
     raise MeasureError("no ramp step is given")
 
 
@@ -365,6 +368,7 @@ class Bench:
         self.level = self.vdd - 0.5
         self.stdcell = os.path.join(pdk, STDCELL)
         self.runs = 0
+        self.reruns = 0
         self.start_values = None
         self.journal = self.folder / f"{name}.journal"
         self.journal.write_text(f"{name} at {self.corner} seed {self.seed or '-'}\n")
@@ -386,6 +390,11 @@ class Bench:
     def note(self, text):
         with self.journal.open("a") as journal:
             journal.write(text + "\n")
+
+    def repeated(self, text):
+        """Count a run repeated after a numerical fault, and journal it."""
+        self.reruns += 1
+        self.note(text)
 
     # deck
 
@@ -468,7 +477,7 @@ quit
             return self.with_nodesets(text, self.start_values), end, (edges_a, edges_b)
 
         time, waves, (edges_a, edges_b) = run_retried(deck, self.folder, name, output, probes,
-                                                      self.note)
+                                                      self.repeated)
         result = Run(time, waves, list(skews), edges_a, edges_b, period, self.level,
                      slew=0.5 * (swing_a + swing_b) / EDGE)
         line = f"{name}  {label:<24s}  skews " + " ".join(f"{skew / PS:+9.4f}" for skew in skews)
@@ -509,7 +518,7 @@ set filetype=ascii
 write {raw}
 .endc
 .end
-""", self.folder, name, [raw], self.note)
+""", self.folder, name, [raw], self.repeated)
         path = self.folder / f"{name}.inc"
         count = write_start_values(self.folder / raw, path, statement)
         self.note(f"{name}: {count} nodesets from a supply ramp")
@@ -569,7 +578,10 @@ def main(name, measure):
     try:
         bench = Bench(name)
         figure("detector_extracted", int(bench.extracted), 0)
-        measure(bench)
+        try:
+            measure(bench)
+        finally:
+            figure("reruns", bench.reruns, 0)
     except MeasureError as error:
         sys.exit(f"{name}: {error}")
 

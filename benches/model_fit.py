@@ -357,7 +357,8 @@ quit
             return self.bench.with_nodesets(text, self.starts[block]), end, None
 
         time, waves, _ = run_retried(deck, self.bench.folder, name, output, probes,
-                                     self.bench.note, min_points=50, steps=(MAX_STEP, MAX_STEP))
+                                     self.bench.repeated, min_points=50,
+                                     steps=(MAX_STEP, MAX_STEP))
         self.bench.note(f"{name}  {label}")
         return time, waves
 

@@ -137,7 +137,24 @@ def noise_value(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if not found:
         raise MeasureError(f"the noise run printed no {name}")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"the noise run printed {name} as '{found[-1]}'") from None
+
+
+def noise_figures(log):
+    """Gain, output noise (V rms) and noise-limited span (s) from the noise run's log.
+
+    The span reaches Z_WRONG sigma of the input-referred noise to either side of the
+    threshold, turned into skew at the slew rate of the pads.
+    """
+    gain = noise_value(log, "noise_gain")
+    total = noise_value(log, "onoise_total")
+    if not gain > 0.0:
+        raise MeasureError(f"the noise run printed a gain of {gain:g}")
+    referred = total / gain
+    return gain, total, 2 * Z_WRONG * referred / (SWING / EDGE)
 
 
 def noise_span(bench):
@@ -145,12 +162,10 @@ def noise_span(bench):
     start = bench.start_nodesets(deck[:deck.index(NOISE_CONTROL)], "noise_start")
     deck = bench.with_nodesets(deck, start)
     log = run_ngspice(deck, bench.folder, "noise")
-    gain = noise_value(log, "noise_gain")
-    total = noise_value(log, "onoise_total")
-    referred = total / gain
+    gain, total, span = noise_figures(log)
     bench.note(f"noise  gain {gain:.3f}  output {total * 1e3:.4f} mV rms  "
-               f"input {referred * 1e3:.4f} mV rms")
-    return 2 * Z_WRONG * referred / (SWING / EDGE)
+               f"input {total / gain * 1e3:.4f} mV rms")
+    return span
 
 
 # ------------------------------------------------------------------------------

@@ -54,8 +54,12 @@ smoke: $(LIBRARY)
 # ==============================================================================
 # Power estimate
 # ==============================================================================
+# power.sh synthesises the logic, simulates the netlist through one measurement
+# of POWER_TB and has OpenSTA take the power at that activity.
+POWER_TB := tb/power_tb.sv
+
 power:
-	./power.sh $(SOURCES)
+	./power.sh $(POWER_TB) $(SOURCES)
 
 # ==============================================================================
 # Model and reset testbenches

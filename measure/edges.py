@@ -100,15 +100,16 @@ def value_at(time, signal, instant, name="signal"):
     return float(np.interp(instant, time, signal))
 
 
-def clock_to_q(time, strobe, qp, qn, level, near, window):
+def clock_to_q(time, strobe, qp, qn, level, near, window, direction="either"):
     """Delay (s) from the rising strobe crossing nearest near to the next QP-QN zero.
 
-    The output crossing must fall within window seconds of the strobe edge,
-    otherwise CrossingError is raised.
+    direction is that of the QP-QN crossing, "rising" for a change to 1. The output
+    crossing must fall within window seconds of the strobe edge, otherwise
+    CrossingError is raised.
     """
     edge = nearest_crossing(time, strobe, level, near, "rising", name="strobe")
     difference = np.asarray(qp, dtype=float) - np.asarray(qn, dtype=float)
-    output = crossings(time, difference, 0.0, "either", (edge, edge + window),
+    output = crossings(time, difference, 0.0, direction, (edge, edge + window),
                        True, "QP-QN")
     return float(output[0] - edge)
 

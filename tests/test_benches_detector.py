@@ -20,6 +20,7 @@ PS = 1e-12
 VDD = 3.3
 LEVEL = VDD - 0.5
 CASES = Path(__file__).parent / "cases" / "benches"
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 
 
 # ------------------------------------------------------------------------------
@@ -215,7 +216,7 @@ def test_deck_names_cells_and_loads(signoff):
     assert re.search(r"(?m)^xflop +\S+ +\S+ +vddl +q +vddl +vddl +0 +sg13g2_dfrbp_1$", text)
     assert "method=gear reltol=1e-4" in text
     assert "wrdata wave.txt v(xdet.qp) v(xdet.qn)" in text
-    assert edges_b[-1] - edges_a[-1] == pytest.approx(-5 * PS)
+    assert edges_b[-1] - edges_a[-1] == pytest.approx(-5 * PS, abs=1e-18)
     assert min(edges_b) - bench.EDGE / 2 > 0.0
     assert f".tran {bench.MAX_STEP:.3g} {end:.6e} 0 {bench.MAX_STEP:.3g}" in text
     assert end >= edges_b[-1] + bench.TAIL - 1e-15
@@ -293,7 +294,7 @@ def test_threshold_moves_by_the_mean_pin_offset():
             -4 * PS: SimpleNamespace(pin_offset=5.0 * PS)}
     found = bench.Threshold(search, runs)
     assert found.value == pytest.approx(0.20 * PS, abs=1e-18)
-    assert found.resolution == pytest.approx(1 * PS)
+    assert found.resolution == pytest.approx(1 * PS, abs=1e-18)
 
 
 def test_threshold_outside_bracket_fails(signoff):
@@ -356,12 +357,27 @@ def test_rawfile_cut_short_fails():
 # Which detector a bench simulates
 # ------------------------------------------------------------------------------
 
-def test_flat_detector_is_extracted():
-    assert bench.detector_is_extracted((CASES / "cells.spice").read_text())
+def test_flat_detector_with_wiring_capacitors_is_extracted():
+    assert bench.detector_is_extracted((CASES / "detector_extracted.spice").read_text())
+
+
+def test_flat_detector_without_capacitors_is_not_extracted():
+    assert not bench.detector_is_extracted((CASES / "cells.spice").read_text())
+    assert not bench.detector_is_extracted((CASES / "detector_alone.spice").read_text())
+
+
+def test_capacitors_outside_the_detector_do_not_count():
+    text = (CASES / "cells.spice").read_text()
+    text += ".subckt load A\nC0 A 0 1f\n.ends load\n"
+    assert not bench.detector_is_extracted(text)
 
 
 def test_detector_of_leaf_cells_is_the_schematic():
     assert not bench.detector_is_extracted((CASES / "detector_schematic.spice").read_text())
+    assert not bench.detector_is_extracted((CELLS / "detector.spice").read_text())
+    text = (CASES / "detector_schematic.spice").read_text()
+    loaded = text.replace(".ends detector", "Cw0 A B 3.9f\n.ends detector")
+    assert not bench.detector_is_extracted(loaded)
 
 
 def test_netlist_without_detector_fails():
@@ -454,7 +470,7 @@ def test_run_after_a_timestep_failure_moves_every_edge(signoff, monkeypatch):
     assert len(decks) == 2
     assert first_edge(decks[1]) - first_edge(decks[0]) == pytest.approx(bench.RETRY_SHIFT, abs=1e-18)
     steps = [float(re.search(r"(?m)^\.tran (\S+) ", deck)[1]) for deck in decks]
-    assert steps == [pytest.approx(bench.MAX_STEP), pytest.approx(bench.RETRY_STEP)]
+    assert steps == [pytest.approx(bench.MAX_STEP, abs=1e-18), pytest.approx(bench.RETRY_STEP, abs=1e-18)]
     assert bench.RETRY_STEP < bench.MAX_STEP
 
 
@@ -468,3 +484,115 @@ def test_run_with_a_circuit_fault_is_not_repeated(signoff, monkeypatch):
     decks, message = retried_run(signoff, monkeypatch, ["singular matrix", None])
     assert "failed" in message
     assert len(decks) == 1
+
+
+# ------------------------------------------------------------------------------
+# Count of runs repeated after a numerical fault
+# ------------------------------------------------------------------------------
+
+def faked_runs(signoff, monkeypatch, faults, waves=None):
+    """A bench whose ngspice runs fail with the given log texts in turn, None for a pass.
+
+    A passing run writes an empty output, and its waveforms are waves (a made-up Run).
+    """
+    test_bench = bench.Bench("threshold")
+    decks = []
+
+    def run_ngspice(deck, folder, name, outputs=()):
+        decks.append(deck)
+        fault = faults[len(decks) - 1] if len(decks) <= len(faults) else None
+        if fault is not None:
+            (folder / f"{name}.log").write_text(fault)
+            raise bench.SimulationError(f"{name} failed")
+        for output in outputs:
+            (folder / output).write_text("")
+        return ""
+
+    def load_wrdata(path, probes, min_points=2, span=None):
+        return waves.time, dict(waves.waves)
+
+    monkeypatch.setattr(bench, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(bench, "load_wrdata", load_wrdata)
+    return test_bench, decks
+
+
+def test_run_repeated_at_a_finer_step_is_counted(signoff, monkeypatch):
+    skews = bench.vernier(2 * PS)
+    test_bench, decks = faked_runs(signoff, monkeypatch, ["Timestep too small", None, None],
+                                   made_run(skews, (1, 1, 0)))
+    test_bench.start_values = signoff / "start.inc"
+    assert test_bench.run(skews).decision() == 0
+    assert test_bench.reruns == 1
+    assert test_bench.run(skews).decision() == 0
+    assert test_bench.reruns == 1
+    assert len(decks) == 3
+    assert "run again" in test_bench.journal.read_text()
+
+
+def test_failed_rerun_is_counted_too(signoff, monkeypatch):
+    test_bench, decks = faked_runs(signoff, monkeypatch, ["Timestep too small"] * 2)
+    test_bench.start_values = signoff / "start.inc"
+    with pytest.raises(bench.SimulationError):
+        test_bench.run(bench.vernier(0.0))
+    assert test_bench.reruns == 1
+
+
+def test_circuit_fault_is_no_rerun(signoff, monkeypatch):
+    test_bench, decks = faked_runs(signoff, monkeypatch, ["singular matrix"])
+    test_bench.start_values = signoff / "start.inc"
+    with pytest.raises(bench.SimulationError):
+        test_bench.run(bench.vernier(0.0))
+    assert test_bench.reruns == 0
+
+
+def test_ramp_repeated_at_a_finer_step_is_counted(signoff, monkeypatch):
+    test_bench, decks = faked_runs(signoff, monkeypatch, ["Timestep too small"] * 2)
+    monkeypatch.setattr(bench, "write_start_values", lambda raw, path, statement: 12)
+    test_bench.start_nodesets("vcc     vcc    0      {vdd}\n", "start")
+    assert test_bench.reruns == 2
+    assert [re.search(r"(?m)^tran (\S+) ", deck)[1] for deck in decks] == list(bench.RAMP_STEPS)
+
+
+def test_bench_prints_its_reruns_also_when_it_fails(signoff, monkeypatch, capsys):
+    skews = bench.vernier(2 * PS)
+    # one rerun of the supply ramp, one of the transient
+    faked_runs(signoff, monkeypatch, ["Timestep too small", None, "Timestep too small", None],
+               made_run(skews, (1, 1, 0)))
+    monkeypatch.setattr(bench, "write_start_values", lambda raw, path, statement: 12)
+
+    def measure(test_bench):
+        test_bench.run(skews)
+        raise MeasureError("no threshold")
+
+    with pytest.raises(SystemExit, match="threshold: no threshold"):
+        bench.main("threshold", measure)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["detector_extracted = 0", "reruns = 2"]
+
+
+# ------------------------------------------------------------------------------
+# Slew rate of the held input difference
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("swing_a, swing_b", [(0.2, 0.8), (0.8, 0.2)])
+def test_held_difference_takes_the_mean_slew_of_both_pads(signoff, monkeypatch, swing_a, swing_b):
+    skews = bench.vernier(3 * PS)
+    waves = made_run(skews, (1, 1, 1))
+    time = waves.time
+    waves.waves["v(xdet.g2p)"] = np.full(time.shape, 2.9)
+    waves.waves["v(xdet.g2n)"] = np.full(time.shape, 2.8)
+    test_bench, decks = faked_runs(signoff, monkeypatch, [], waves)
+    test_bench.start_values = signoff / "start.inc"
+    run = test_bench.run(skews, swing_a=swing_a, swing_b=swing_b,
+                         probes=bench.LATCH + bench.PULSE + bench.GAIN)
+
+    # 0.5 V over 100 ps edges, at a 3 ps skew
+    held, gain = run.gain_sample()
+    assert held == pytest.approx(3e-12 * 5e9, rel=0.01)
+    assert gain == pytest.approx(0.1, abs=1e-9)
+
+    # each pad swings its own amplitude about VTH
+    source = {pad: re.search(rf"(?m)^v{pad} +s{pad} +0 +pwl\((.*)\)$", decks[0])[1]
+              for pad in "ab"}
+    assert source["a"].split()[1] == f"{{vdd-0.5-{swing_a / 2:g}}}"
+    assert source["b"].split()[1] == f"{{vdd-0.5-{swing_b / 2:g}}}"

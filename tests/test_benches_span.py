@@ -73,3 +73,35 @@ def test_noise_deck_holds_pads_at_vth():
     assert "rsa     sa     a      50 noisy=0" in text
     assert "noise v(g2p,g2n) va dec 20 1e+06 1e+11" in text
     assert "latch" not in text and "cml2cmos" not in text
+
+# ------------------------------------------------------------------------------
+# Noise-limited span
+# ------------------------------------------------------------------------------
+
+NOISE_LOG = """\
+Circuit: span noise
+noise_gain = 4.000000e+00
+onoise_total = 1.200000e-03
+"""
+
+
+def test_noise_span_from_gain_and_total():
+    gain, total, found = span.noise_figures(NOISE_LOG)
+    assert (gain, total) == (4.0, 1.2e-3)
+    # 0.3 mV rms at the input, 1.645 sigma either side, at 0.4 V per 100 ps
+    assert found / PS == pytest.approx(0.24675, rel=1e-9)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("onoise_total = 1.2e-3\n", "no noise_gain"),
+    ("noise_gain = 4.0\n", "no onoise_total"),
+    ("noise_gain = 0.0\nonoise_total = 1.2e-3\n", "gain of 0"),
+])
+def test_noise_log_without_its_figures_fails(log, message):
+    with pytest.raises(MeasureError, match=message):
+        span.noise_figures(log)
+
+
+def test_garbled_noise_figure_fails():
+    with pytest.raises(MeasureError, match="printed noise_gain as '4.0x'"):
+        span.noise_figures("noise_gain = 4.0x\nonoise_total = 1.2e-3\n")

@@ -125,6 +125,20 @@ def test_clock_to_q_ignores_earlier_output_edge():
     assert measured == pytest.approx(250 * PS, abs=0.01 * PS)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clock_to_q_in_each_direction(sign):
+    # QP-QN crosses zero 80 ps after the strobe edge and back again at 230 ps
+    strobe = clock(2.05 * NS)
+    qp = sign * (step(2.13 * NS, 0.15, -0.15) + step(2.28 * NS, 0.0, 0.3)) + 2.9
+    qn = np.full(TIME.shape, 2.9)
+    delays = {direction: clock_to_q(TIME, strobe, qp, qn, SWING / 2, 2.0 * NS, 400 * PS, direction)
+              for direction in ("rising", "falling", "either")}
+    first, second = (delays["falling"], delays["rising"])[::sign]
+    assert first == pytest.approx(80 * PS, abs=0.01 * PS)
+    assert second == pytest.approx(230 * PS, abs=0.01 * PS)
+    assert delays["either"] == pytest.approx(80 * PS, abs=0.01 * PS)
+
+
 def test_clock_to_q_without_output_edge_raises():
     strobe = clock(2.05 * NS)
     late = step(2.05 * NS + 500 * PS, -0.15, 0.15)

@@ -27,7 +27,7 @@ def test_bisection_finds_threshold(sense):
 
     search = search_threshold(decide, -20 * PS, 20 * PS, 14)
     assert len(runs) == 16
-    assert search.width == pytest.approx(40 * PS / 2**14, rel=1e-9)
+    assert search.width == pytest.approx(40 * PS / 2**14, rel=1e-9, abs=0)
     assert search.width < 0.01 * PS
     assert abs(search.estimate - THRESHOLD) <= search.width / 2
 

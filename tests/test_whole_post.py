@@ -336,3 +336,41 @@ def test_map_out_of_order_fails():
 def test_power_adds_both_supplies_and_logic(tmp_path):
     _, figures, _ = typical(tmp_path)
     assert figures["power_mw"] == pytest.approx(45e-3 * 3.3e3 + 0.6e-3 * 1.2e3 + 6.5, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Ramp reruns of the whole bench
+# ------------------------------------------------------------------------------
+
+def test_whole_bench_counts_its_ramp_reruns(tmp_path, monkeypatch, capsys):
+    import detector_bench
+    import whole
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST",
+                       os.path.join(ROOT, "tests", "cases", "benches", "detector_extracted.spice"))
+    monkeypatch.setenv("SIGNOFF_SKEW_PS", "200")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(whole, "ROOT", ROOT)
+    ramps = []
+
+    # the ramp stops at its first step and passes at the second
+    def ramp(deck, folder, name, outputs=()):
+        ramps.append(deck)
+        if len(ramps) == 1:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise detector_bench.SimulationError(f"{name} failed")
+        return ""
+
+    def counting_run(deck, folder, name, outputs=()):
+        raise whole.MeasureError("counting run reached")
+
+    monkeypatch.setattr(detector_bench, "run_ngspice", ramp)
+    monkeypatch.setattr(whole, "write_start_values", lambda raw, path, statement: 12)
+    monkeypatch.setattr(whole, "run_ngspice", counting_run)
+    with pytest.raises(whole.MeasureError, match="counting run reached"):
+        whole.main()
+    figures = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert figures == ["detector_extracted = 1", "reruns = 1"]
+    assert len(ramps) == 2

@@ -92,7 +92,7 @@ Results go to `build/logic/`.
 | smoke  | runs `cosim_smoke.sp` in ngspice, a 200 ps interval                  | cosim_smoke.log         |
 | model-test | runs the testbench around the model detectors (`benches/logic.py`) | model/figures.txt      |
 | reset-test | runs the reset test with CLK stopped (`benches/logic_reset.py`)     | reset/figures.txt      |
-| power  | synthesises with Yosys to the typical library and runs OpenSTA       | power_mw.txt            |
+| power  | synthesises with Yosys, simulates the netlist and runs OpenSTA       | power_mw.txt            |
 
 The testbench models D1, D2 and D3 from a skew and a start phase and checks N, POL, DONE and ERR. It covers the
 cases below, and every interval case starts once in each of the 101 phases of the beat.
@@ -112,15 +112,18 @@ cases below, and every interval case starts once in each of the 101 phases of th
 The clearing of DONE, the two ERR latencies and the stopping D1 fall to DONE are checked to the exact edge of
 section 4, and the longest valid count as an upper bound. The testbench ends with the line
 `logic_tb: N passed, M failed` and lists each failed check above it. The test target fails unless M is 0.
-The smoke deck prints `smoke_n = 20`. The power figure comes from OpenSTA with its default activity and an
-ideal clock, so it leaves out the clock tree and is an estimate. The current figures are listed below.
+The smoke deck prints `smoke_n = 20`. The power figure is an estimate by OpenSTA from the typical Liberty and an
+ideal clock, so it leaves out the clock tree. Its activity comes from a gate-level simulation in Icarus of the
+synthesised netlist (`tb/power_tb.sv`), driven as the whole-circuit bench drives the logic at 200 ps and dumped
+from START to DONE of one measurement, and the power target fails unless this VCD annotates every pin. The
+current figures are listed below.
 
-| Figure                 | Value                              |
-|------------------------|------------------------------------|
-| testbench              | 26832 passed, 0 failed             |
-| smoke deck             | smoke_n = 20                       |
-| logic power, estimate  | 6.71 mW                            |
-| cells after synthesis  | 259, of which 116 flip-flops       |
+| Figure                 | Value                                    |
+|------------------------|------------------------------------------|
+| testbench              | 26832 passed, 0 failed                   |
+| smoke deck             | smoke_n = 20                             |
+| logic power, estimate  | 7.20 mW, 6.89 mW at default activity     |
+| cells after synthesis  | 259, of which 116 flip-flops             |
 
 The testbench around the model (`tb/model_tb.sv`) drives the logic from three real-number detectors
 (`model/detector.sv`) with the parameters that the model bench fitted at tt (`model/params_tt.txt`). It
