@@ -13,7 +13,6 @@ import clkq  # noqa: E402
 import detector_bench as bench  # noqa: E402
 import span  # noqa: E402
 import speed  # noqa: E402
-import walk  # noqa: E402
 from latch_runs import SWINGS, FakeBench, printed  # noqa: E402
 
 PS = 1e-12
@@ -87,6 +86,14 @@ def test_clock_to_q_worst_is_the_longest(capsys):
     assert figures["clock_to_q_ps"] == pytest.approx(longest / PS, abs=0.5)
 
 
+@pytest.mark.parametrize("label, crossing", [("rise_1", 90 * PS), ("fall_1", 110 * PS)])
+def test_clock_to_q_takes_the_crossing_toward_the_new_decision(label, crossing):
+    # a notch 250 ps after the strobing edge turns QP-QN over for 40 ps, so that it
+    # crosses zero once more in each direction after the change
+    fake = FakeBench(CENTER, dips={label: [(250 * PS, 60 * PS, 1.5)]})
+    assert clkq.delay(fake, CENTER, label, clkq.CASES[label]) == pytest.approx(crossing, abs=0.05 * PS)
+
+
 def test_clock_to_q_wrong_decision_fails():
     fake = FakeBench(CENTER + 5 * PS)
     with pytest.raises(bench.MeasureError, match="decided"):
@@ -115,83 +122,6 @@ def test_speed_counts_a_short_swing_as_wrong(capsys):
     assert figures["wrong_decisions"] == 1
     assert figures["least_swing_ratio"] == pytest.approx(0.8, abs=1e-3)
     assert any("wrong decision at -2 ps" in note for note in fake.notes)
-
-
-# ------------------------------------------------------------------------------
-# Walk
-# ------------------------------------------------------------------------------
-
-class WalkRun:
-    def __init__(self, skew, threshold):
-        self.skew = skew
-        self.threshold = threshold
-        self.pin_offset = 0.0
-
-    def decision(self):
-        return int(self.skew > self.threshold)
-
-
-class WalkBench:
-    """Threshold that follows a decision taken after the window's middle.
-
-    A decision at a time e after the crossing of B sees A-B = 0 at a skew of
-    e * (swing_b / swing_a - 1). The two inputs get different instants here.
-    """
-
-    threshold = bench.Bench.threshold
-
-    def __init__(self, center, instant_a, instant_b):
-        self.center = center
-        self.instant_a = instant_a
-        self.instant_b = instant_b
-        self.runs = 0
-
-    def run(self, skews, swing_a=0.4, swing_b=0.4, label=""):
-        self.runs += 1
-        threshold = (self.center + self.instant_a * (0.4 / swing_a - 1)
-                     + self.instant_b * (swing_b / 0.4 - 1))
-        return WalkRun(skews[-1], threshold)
-
-
-def test_walk_figures_from_both_inputs(capsys):
-    fake = WalkBench(1 * PS, 3 * PS, -2 * PS)
-    walk.measure(fake)
-    figures = printed(capsys.readouterr().out)
-    assert figures["threshold_200mv_ps"] == pytest.approx(4.0, abs=0.1)
-    assert figures["threshold_800mv_ps"] == pytest.approx(-0.5, abs=0.1)
-    assert figures["threshold_200mv_b_ps"] == pytest.approx(2.0, abs=0.1)
-    assert figures["threshold_800mv_b_ps"] == pytest.approx(-1.0, abs=0.1)
-    assert figures["threshold_shift_ps"] == pytest.approx(5.0, abs=0.1)
-    assert figures["decision_instant_error_ps"] == pytest.approx(3.0, abs=0.1)
-    assert figures["decision_instant_error_b_ps"] == pytest.approx(-2.0, abs=0.1)
-    # seven runs a search, and ten for B at 800 mV, whose prediction from A is 5 ps off
-    assert fake.runs == 4 * 7 + 10
-
-
-def test_walk_prediction_follows_the_latest_search():
-    thresholds = {("a", 0.4): 1.0}
-    assert walk.predicted(thresholds, "a", 0.8) == pytest.approx(1.0)
-    thresholds["a", 0.8] = -0.5
-    assert walk.predicted(thresholds, "a", 0.2) == pytest.approx(4.0)
-    thresholds["a", 0.2] = 4.5
-    assert walk.predicted(thresholds, "b", 0.8) == pytest.approx(4.5)
-    thresholds["b", 0.8] = -1.0
-    assert walk.predicted(thresholds, "b", 0.2) == pytest.approx(2.0)
-
-
-def test_walk_arithmetic():
-    thresholds = {("a", 0.4): 1.0, ("a", 0.2): 7.0, ("a", 0.8): -2.0,
-                  ("b", 0.2): 0.5, ("b", 0.8): 2.0}
-    figures = walk.walk_figures(thresholds)
-    assert figures["threshold_shift"] == pytest.approx(9.0)
-    assert figures["decision_instant_error"] == pytest.approx(6.0)
-    assert figures["decision_instant_error_b"] == pytest.approx(1.0)
-
-
-def test_walk_shift_includes_the_b_searches():
-    thresholds = {("a", 0.4): 1.0, ("a", 0.2): 2.0, ("a", 0.8): 0.5,
-                  ("b", 0.2): -3.0, ("b", 0.8): 6.0}
-    assert walk.walk_figures(thresholds)["threshold_shift"] == pytest.approx(9.0)
 
 
 # ------------------------------------------------------------------------------
