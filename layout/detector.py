@@ -79,6 +79,7 @@ STUB = 0.3                        # signal stub and lane widths
 LANE = 0.4
 LANE_SPACE = 0.4
 MARGIN = 0.8                      # between a row and its channels
+APART = 0.8                       # more space between two pairs' lanes
 
 
 def snap(value):
@@ -278,18 +279,26 @@ class Drawing:
 # Rows of devices and channels of horizontal Metal3 lanes
 # ------------------------------------------------------------------------------
 class Channel:
+    """Lanes from the bottom up. A number among them widens the space above the lane before it."""
+
     def __init__(self, name, *lanes):
         self.name = name
-        self.lanes = [(LANE, [lane]) if isinstance(lane, str) else (lane[0], list(lane[1:])) for lane in lanes]
-        self.height = sum(width for width, _ in self.lanes) + LANE_SPACE * (len(self.lanes) - 1)
+        self.lanes, self.spaces = [], []
+        for lane in lanes:
+            if isinstance(lane, float):
+                self.spaces[-1] += lane
+                continue
+            self.lanes.append((LANE, [lane]) if isinstance(lane, str) else (lane[0], list(lane[1:])))
+            self.spaces.append(LANE_SPACE)
+        self.height = sum(width for width, _ in self.lanes) + sum(self.spaces[:-1])
         self.used = defaultdict(list)          # (lane, net): [(left, right)]
 
     def place(self, y):
         self.y = y
         self.centres = []
-        for width, _ in self.lanes:
+        for (width, _), space in zip(self.lanes, self.spaces):
             self.centres.append(y + width / 2)
-            y += width + LANE_SPACE
+            y += width + space
 
     def lane(self, net):
         found = [n for n, (_, nets) in enumerate(self.lanes) if net in nets]
@@ -579,13 +588,13 @@ def lvc_band(drawing):
     tails.add("lvc", drawing.tie(), -66, {"down": "VEE"})
     tails.add("lvc", drawing.tie(), 66, {"down": "VEE"})
     return [Channel("top", "VMID", (2.0, "VCC"), (1.0, "VEE")), resistors,
-            Channel("collectors", (0.8, "ca"), (0.8, "cb"), "cv", "A", "B", "VBN"), followers,
-            Channel("followers", "VBN", (0.6, "AL"), (0.6, "BL"), (0.6, "vthl"), "A", "B", "VTH"), tails]
+            Channel("collectors", (0.8, "ca"), (0.8, "cb"), APART, "cv", APART, "A", "B", APART, "VBN"), followers,
+            Channel("followers", "VBN", APART, (0.6, "AL"), (0.6, "BL"), APART, (0.6, "vthl"), APART, "A", "B", APART, "VTH"), tails]
 
 
 GAIN1 = {                         # block, prefix, first column, mirrored, INP, INN, OUTP, OUTN
     "dummy":   ("strobe", "dum", 0, True, "AL", "vthl", "dp", "dn"),
-    "main":    ("gain1", "g1", 10, False, "AL", "BL", "g1p", "g1n"),
+    "main":    ("gain1", "g1", 10, True, "AL", "BL", "g1p", "g1n"),
     "replica": ("strobe", "rep", 20, False, "BL", "vthl", "sp", "sn"),
 }
 
@@ -608,7 +617,7 @@ def gain1_band(drawing):
     return [Channel("loads", (2.0, "VCC"), (2.0, "VEE")), loads,
             Channel("outputs", (0.8, "dn", "g1n", "sn"), (0.8, "dp", "g1p", "sp")), cascodes,
             Channel("cascodes", (0.8, *lanes["c1"]), (0.8, *lanes["c2"]), "VR"), pairs,
-            Channel("inputs", (1.0, *lanes["e"]), "VBN", "AL", "BL", "vthl"), tails]
+            Channel("inputs", (1.0, *lanes["e"]), "VBN", APART, "AL", "BL", APART, "vthl"), tails]
 
 
 def strobe_band(drawing):
@@ -621,13 +630,13 @@ def strobe_band(drawing):
     a, b = ("g2n", "g1p", "g2.e", False, 2), ("g2p", "g1n", "g2.e", False, 2)
     npns(units, "gain2", {0: "VBN", 1: a, 2: b, 3: b, 4: a, 5: "VBN"})
 
-    # delay line, a load, a capacitor and a unit a side per stage
+    # delay line, a load, a capacitor and a unit a side per stage, the loads in the order of the collectors
     cap = drawing.capacitor("strobe.delay")
     for j in range(8):
-        net = f"d{j // 2 + 1}{'pn'[j % 2]}"
+        net = f"d{j // 2 + 1}{'np'[j % 2]}"
         centre = (j - 3.5) * 9.8
         resistors.add("strobe", cap, centre - 4.0, {"top": net, "bottom": "VEE"}, flip=True)
-        resistor(drawing, resistors, "strobe", "strobe.delay", centre + 2.0, net, "VCC")
+        resistor(drawing, resistors, "strobe", "strobe.delay", centre + 2.2, net, "VCC")
     stage = {}
     for k in range(1, 5):
         before = ("sp", "sn") if k == 1 else (f"d{k - 1}p", f"d{k - 1}n")
@@ -639,63 +648,77 @@ def strobe_band(drawing):
     npns(units, "strobe", {6: ("VCC", "d4p", "lp", False), 7: ("VCC", "d4n", "ln", False),
                            8: ("VCC", "d2p", "kp", False), 9: ("VCC", "d2n", "kn", False)})
 
-    # master pulse and slave window gates
-    resistor(drawing, resistors, "strobe", "strobe.master", column(22) - 1.2, ("stn", 1.0, 4), ("VCC", 1.0, 4))
-    resistor(drawing, resistors, "strobe", "strobe.master", column(22) + 1.2, ("stp", 1.0, 4), ("VCC", 1.0, 4))
-    resistor(drawing, resistors, "strobe", "strobe.slave", column(27) - 1.2, ("skn", 1.0), ("VCC", 1.0))
-    resistor(drawing, resistors, "strobe", "strobe.slave", column(27) + 1.2, ("skp", 1.0), ("VCC", 1.0))
-    npns(units, "strobe", {20: ("stn", "sp", "ue", True, 4), 21: ("stp", "sn", "ue", True, 4), 22: ("ue", "ln", "le", False, 4),
-                           23: ("cd", "lp", "le", False, 4), 24: ("stp", "VCC", "cd", True, 4),
-                           25: ("skn", "d1p", "us", True, 2), 26: ("skp", "d1n", "us", True, 2), 27: ("us", "kn", "ls", False, 2),
-                           28: ("cs", "kp", "ls", False, 2), 29: ("skp", "VCC", "cs", True, 2)})
+    # master pulse and slave window gates, the p side's two collectors side by side and the n side's one
+    # further out, which evens out their routes to the latch
+    resistor(drawing, resistors, "strobe", "strobe.master", column(21), ("stp", 1.0, 4), ("VCC", 1.0, 4))
+    resistor(drawing, resistors, "strobe", "strobe.master", column(23.5), ("stn", 1.0, 4), ("VCC", 1.0, 4))
+    resistor(drawing, resistors, "strobe", "strobe.slave", column(25.5), ("skp", 1.0), ("VCC", 1.0))
+    resistor(drawing, resistors, "strobe", "strobe.slave", column(27) - 0.45, ("skn", 1.0), ("VCC", 1.0))
+    npns(units, "strobe", {20: ("stp", "VCC", "cd", True, 4), 21: ("stp", "sn", "ue", True, 4), 22: ("stn", "sp", "ue", True, 4),
+                           23: ("cd", "lp", "le", False, 4), 24: ("ue", "ln", "le", False, 4),
+                           25: ("skp", "VCC", "cs", True, 2), 26: ("skp", "d1n", "us", True, 2), 27: ("skn", "d1p", "us", True, 2),
+                           28: ("cs", "kp", "ls", False, 2), 29: ("us", "kn", "ls", False, 2)})
 
     # tails, the two largest in a row of their own
-    pack(drawing, upper, "strobe", -93.56, [("strobe.phase_tail", tail("lp"), False), ("strobe.phase_tail", tail("ln"), False),
-                                            ("strobe.window_tail", tail("kp"), False), ("strobe.window_tail", tail("kn"), False)])
-    pack(drawing, upper, "strobe", -34.36, [("strobe.delay_tail", tail(f"de{k}"), False) for k in range(1, 5)])
+    # the window tails outermost and the phase tails under their followers, each pair's drains taken where
+    # its two lanes come out equally long
+    tie = [("ptap1", {"up": "VEE"}, False)]
+    left = pack(drawing, upper, "strobe", -96.1, [("strobe.window_tail", tail("kp", "D2"), False),
+                                                 ("strobe.window_tail", tail("kn"), False)])
+    left = pack(drawing, upper, "strobe", left + TIE_GAP, tie)
+    left = pack(drawing, upper, "strobe", left + TIE_GAP, [("strobe.phase_tail", tail("lp", "D2"), False),
+                                                          ("strobe.phase_tail", tail("ln"), False)])
+    left = pack(drawing, upper, "strobe", left + TIE_GAP, tie)
+    pack(drawing, upper, "strobe", left + TIE_GAP, [("strobe.delay_tail", tail(f"de{k}"), False) for k in range(1, 5)])
     pack(drawing, upper, "strobe", 62.0, [("strobe.slave_tail", tail("ls"), False)])
     pack(drawing, lower, "gain2", -93.0, [("gain2.tail", tail("g2.e"), False)])
     pack(drawing, lower, "strobe", 33.0, [("strobe.master_tail", tail("le"), False)])
-    for row, places in ((upper, (-95.0, 36.0, 95.0)), (lower, (-95.0, 0.0, 95.0))):
+    for row, places in ((upper, (-97.0, 36.6, 95.0)), (lower, (-95.0, 0.0, 95.0))):
         for x in places:
             row.add("strobe", drawing.tie(), x, {"down": "VEE"})
     return [Channel("strobe", (2.0, "VCC"), (2.0, "VEE")), resistors,
-            Channel("strobe_upper", (0.8, "cd", "cs"), (0.8, "ue", "us"), (2.0, "VCC"), (0.8, "g2n", "d1p", "d3p", "stn", "skn"),
-                    (0.8, "g2p", "d1n", "d2p", "d3n", "d4p"), (0.8, "d2n", "d4n", "stp", "skp")), units,
-            Channel("strobe_lower", "VBN", (0.6, "de1", "de2", "de3", "de4", "ls"), (1.0, "g2.e", "le"), "lp", "ln", "kp", "kn",
-                    (1.0, "VCC"), "g1p", "g1n", "sp", "sn", "d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n"), upper,
+            Channel("strobe_upper", (0.8, "cd", "cs"), (0.8, "ue", "us"), (2.0, "VCC"), APART, (0.8, "g2n", "d1p", "d3n", "stp"),
+                    (0.8, "g2p", "d1n", "d3p", "stn"), APART, (0.8, "d2p", "d4p", "skp"), (0.8, "d2n", "d4n", "skn")), units,
+            Channel("strobe_lower", (1.0, "VCC"), APART, "lp", "kp", "kn", "ln", APART, "VBN", APART, "d3p", "d3n", APART,
+                    "d1p", "d1n", APART, (1.0, "g2.e", "le"), APART, "g1n", "g1p", APART, "d4n", "d4p", APART,
+                    (0.6, "de1", "de2", "de3", "de4", "ls"), APART, "sn", "sp", APART, "d2n", "d2p"), upper,
             Channel("strobe_tails", "VBN", (1.0, "g2.e", "le"), (2.0, "VEE")), lower]
 
 
 def latch_band(drawing):
-    """Master and slave latches on the axis, their strobe followers at the ends."""
+    """Slave latch on the axis, master latch left of it, the four strobe followers right of it."""
     resistors, units, tails = Row(), Row(), Row()
-    resistor(drawing, resistors, "latch", "latch.master", column(11.5) - 1.2, ("mn", 1.0, 4), ("VCC", 1.0, 4))
-    resistor(drawing, resistors, "latch", "latch.master", column(11.5) + 1.2, ("mp", 1.0, 4), ("VCC", 1.0, 4))
-    resistor(drawing, resistors, "latch", "latch.slave", column(17.5) - 1.2, ("qn", 1.0), ("VCC", 1.0))
-    resistor(drawing, resistors, "latch", "latch.slave", column(17.5) + 1.2, ("qp", 1.0), ("VCC", 1.0))
+    resistor(drawing, resistors, "latch", "latch.master", column(7.5) - 1.2, ("mn", 1.0, 4), ("VCC", 1.0, 4))
+    resistor(drawing, resistors, "latch", "latch.master", column(7.5) + 1.2, ("mp", 1.0, 4), ("VCC", 1.0, 4))
+    resistor(drawing, resistors, "latch", "latch.slave", column(12.5), ("qn", 1.0), ("VCC", 1.0))
+    resistor(drawing, resistors, "latch", "latch.slave", column(16.5), ("qp", 1.0), ("VCC", 1.0))
+
+    # master with its inputs side by side and its outputs interdigitated, slave mirrored about the axis
     npns(units, "latch", {
-        6: "VBN", 7: ("VCC", "stp", "ckpl", False, 2), 8: ("VCC", "skp", "skpl", False),
-        9: ("me1", "ckpn", "mt", False, 4), 10: ("mn", "g2p", "me1", True, 4), 11: ("mn", "mp", "me2", True, 4),
-        12: ("mp", "mn", "me2", True, 4), 13: ("mp", "g2n", "me1", True, 4), 14: ("me2", "ckpl", "mt", False, 4),
-        15: ("se1", "skpl", "st", False, 2), 16: ("qn", "mp", "se1", True, 2), 17: ("qn", "qp", "se2", True, 2),
-        18: ("qp", "qn", "se2", True, 2), 19: ("qp", "mn", "se1", True, 2), 20: ("se2", "skpn", "st", False, 2),
-        21: ("VCC", "skn", "skpn", False), 22: ("VCC", "stn", "ckpn", False, 2), 23: "VBN"})
-    # ties beside the slave followers, which the taller master followers put out of reach of the band above
+        5: "VBN", 6: ("mn", "mp", "me2", True, 4), 7: ("mp", "g2n", "me1", True, 4), 8: ("mn", "g2p", "me1", True, 4),
+        9: ("mp", "mn", "me2", True, 4), 10: ("me1", "ckpn", "mt", False, 4), 11: ("me2", "ckpl", "mt", False, 4),
+        12: ("qn", "qp", "se2", True, 2), 13: ("qn", "mp", "se1", True, 2), 14: ("se2", "skpn", "st", False, 2),
+        15: ("se1", "skpl", "st", False, 2), 16: ("qp", "mn", "se1", True, 2), 17: ("qp", "qn", "se2", True, 2),
+        18: ("VCC", "stn", "ckpn", False, 2), 19: ("VCC", "stp", "ckpl", False, 2), 20: ("VCC", "skn", "skpn", False),
+        21: ("VCC", "skp", "skpl", False), 22: "VBN"})
+
+    # each follower's tail between its follower and the clock unit that it drives
     tie = [("ptap1", {"up": "VEE"}, False)]
-    left = pack(drawing, tails, "latch", -86.66, [("latch.master_follower", tail("ckpl"), False)])
+    left = pack(drawing, tails, "latch", -93.5, [("latch.master_tail", tail("mt"), False)])
     left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
-    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.slave_follower", tail("skpl"), False),
-                                                      ("latch.master_tail", tail("mt"), False), ("latch.slave_tail", tail("st"), False),
-                                                      ("latch.slave_follower", tail("skpn"), False)])
+    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.master_follower", tail("ckpn"), False),
+                                                      ("latch.master_follower", tail("ckpl"), False)])
     left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
-    pack(drawing, tails, "latch", left + TIE_GAP, [("latch.master_follower", tail("ckpn"), False)])
-    tails.add("latch", drawing.tie(), -88.0, {"down": "VEE"})
-    tails.add("latch", drawing.tie(), 88.0, {"down": "VEE"})
+    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.slave_follower", tail("skpn"), False),
+                                                      ("latch.slave_follower", tail("skpl"), False)])
+    left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
+    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.slave_tail", tail("st"), False)])
+    tails.add("latch", drawing.tie(), left + 1.5, {"down": "VEE"})
     return [Channel("latch", (2.0, "VCC"), (2.0, "VEE")), resistors,
-            Channel("latch_upper", (2.0, "VCC"), (1.0, "me1", "se1"), (1.0, "me2", "se2"), (1.0, "mn", "qn"), (1.0, "mp", "qp")), units,
-            Channel("latch_lower", "VBN", (1.0, "mt", "st"), (0.6, "ckpl"), (0.6, "ckpn"), "skpl", "skpn",
-                    "stp", "stn", "skp", "skn", "g2p", "g2n", "mp", "mn", "qp", "qn"), tails]
+            Channel("latch_upper", (2.0, "VCC"), APART, (1.0, "me1", "se1"), (1.0, "me2", "se2"), APART, (1.0, "mn", "qn"), (1.0, "mp", "qp")),
+            units,
+            Channel("latch_lower", "VBN", (1.0, "mt", "st"), APART, (0.6, "ckpl"), (0.6, "ckpn"), APART, "skpl", "skpn", APART,
+                    "stn", "stp", APART, "skn", "skp", APART, "g2p", "g2n", APART, "mp", "mn", APART, "qp", "qn"), tails]
 
 
 def converter_band(drawing):
@@ -735,7 +758,7 @@ def converter_band(drawing):
     sinks.add("cml2cmos", drawing.tie(), 27.0, {"down": "VEE"})
     drawing.wells = [(folds, "cml2cmos", -1e9, 1e9, True), (outputs, "cml2cmos", 8.0, 1e9)]
     return [Channel("converter", (2.0, "VCC"), "cp", "cn", (2.0, "VEE")), units,
-            Channel("converter_upper", "sum", "ref", "vcas", (2.0, "VCC"), "cref", "fp", "fn", "ce", "qp", "qn"), folds,
+            Channel("converter_upper", "sum", "ref", "vcas", (2.0, "VCC"), "cref", "fp", "fn", "ce", APART, "qp", "qn"), folds,
             Channel("converter_middle", (1.0, "VEE"), "VDDL", "cp", "cn", "vbp", "vcas", "hold", "cref"), outputs,
             Channel("converter_lower", "fp", "fn", "ce", "vbp", "vcas", "hold", "VDDL", "VBN", "sum", "ref", "Q"), sinks,
             Channel("bottom", (2.0, "VEE"))]
@@ -754,8 +777,8 @@ LINKS = [                         # net, x, upper channel, lower channel
     ("vthl", 44.1, "followers", "inputs"),
     ("g1n", -28.2, "outputs", "strobe_lower"),
     ("g1p", -27.2, "outputs", "strobe_lower"),
-    ("sn", 37.8, "outputs", "strobe_lower"),
-    ("sp", 38.8, "outputs", "strobe_lower"),
+    ("sn", 39.2, "outputs", "strobe_lower"),
+    ("sp", 50.4, "outputs", "strobe_lower"),
     ("d1p", -18.9, "strobe_upper", "strobe_lower"),
     ("d1n", -20.0, "strobe_upper", "strobe_lower"),
     ("d2p", -12.6, "strobe_upper", "strobe_lower"),
@@ -764,20 +787,20 @@ LINKS = [                         # net, x, upper channel, lower channel
     ("d3n", 12.6, "strobe_upper", "strobe_lower"),
     ("d4p", 18.9, "strobe_upper", "strobe_lower"),
     ("d4n", 26.0, "strobe_upper", "strobe_lower"),
-    ("g2.e", -69.3, "strobe_lower", "strobe_tails", 1.0),
+    ("g2.e", -63.0, "strobe_lower", "strobe_tails", 1.0),
     ("le", 50.4, "strobe_lower", "strobe_tails", 1.0),
-    ("stp", 56.7, "strobe_upper", "latch_lower"),
-    ("stn", 44.1, "strobe_upper", "latch_lower"),
-    ("skp", 88.2, "strobe_upper", "latch_lower"),
-    ("skn", 69.3, "strobe_upper", "latch_lower"),
-    ("g2n", -76.1, "strobe_upper", "latch_lower"),
-    ("g2p", -75.1, "strobe_upper", "latch_lower"),
-    ("mn", -18.9, "latch_upper", "latch_lower"),
-    ("mp", -12.6, "latch_upper", "latch_lower"),
-    ("qn", 12.6, "latch_upper", "latch_lower"),
-    ("qn", 12.6, "latch_lower", "converter_upper"),
-    ("qp", 18.9, "latch_upper", "latch_lower"),
-    ("qp", 18.9, "latch_lower", "converter_upper"),
+    ("stp", 37.5, "strobe_upper", "latch_lower"),
+    ("stn", 43.0, "strobe_upper", "latch_lower"),
+    ("skp", 69.3, "strobe_upper", "latch_lower"),
+    ("skn", 75.6, "strobe_upper", "latch_lower"),
+    ("g2n", -69.3, "strobe_upper", "latch_lower"),
+    ("g2p", -75.6, "strobe_upper", "latch_lower"),
+    ("mn", -37.8, "latch_upper", "latch_lower"),
+    ("mp", -44.1, "latch_upper", "latch_lower"),
+    ("qn", -12.6, "latch_upper", "latch_lower"),
+    ("qn", -12.6, "latch_lower", "converter_upper"),
+    ("qp", 12.6, "latch_upper", "latch_lower"),
+    ("qp", 12.6, "latch_lower", "converter_upper"),
     ("cp", 6.3, "converter", "converter_middle"),
     ("cn", -6.3, "converter", "converter_middle"),
     ("fp", 13.05, "converter_upper", "converter_lower"),

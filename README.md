@@ -100,12 +100,20 @@ section 11).
 ## 4 Layout
 
 One detector is drawn by `layout/detector.py`, a KLayout script that places the kit's PCells and the
-npn13G2 cell of `sg13g2_pr.gds` in rows and columns and wires them on fixed tracks. The A and B paths are
-mirror images about the vertical axis. The LVC followers, the gain1 pair and its cascodes are common
-centroid with dummies at each end, the strobe's dummy gain1 mirrors its replica, and the gain1, gain2 and
-strobe outputs cross once. The delay line, the latch and the converter sit on the axis. Magic extracts
-capacitance only, and `layout/merge.py` merges the MOS fingers of that netlist, which every detector bench
-and the whole bench simulate. The other cells (bias, rfclk and the clock converter) stay schematics.
+npn13G2 cell of `sg13g2_pr.gds` in rows and wires them on horizontal Metal3 lanes in channels between the
+rows, joined by vertical Metal4 links. The two nets of every differential pair run in lanes of equal
+length, side by side or nested about another pair, with a wider space to the next pair. The LVC followers of A and B are interdigitated about
+the axis, the VTH follower sits beside B, and shorted dummies take its mirror place beside A. The A and B
+tails sit side by side about the axis, and a dummy tail mirrors the VTH follower's tail. The gain1 pairs
+and cascodes are common-centroid quads with dummies at each end, the strobe's dummy gain1 mirrors its
+replica, gain2 is a common-centroid quad, and the gain1 loads sit side by side. The slave latch is
+mirrored about the axis, the master latch sits left of it with its output units interdigitated, and the latch's
+four strobe followers sit right of it, next to the strobe gates that drive them. No crossover is drawn:
+where the two nets of a pair leave on opposite sides, their lanes overlap and run the same length. Magic
+extracts capacitance only, and `layout/merge.py` merges the MOS fingers of that netlist, which every
+detector bench and the whole bench simulate. The pairs bench holds each pair's wiring within 1 fF and AL
+against BL within 2 fF (datasheet section 9). The other cells (bias, rfclk and the clock converter) stay
+schematics.
 
 ![drawn detector](doc/detector_layout.png)
 

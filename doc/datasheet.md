@@ -235,25 +235,74 @@ model reported 0 failed checks, and the reset test 0 unknown outputs.
 
 ## 9 Layout
 
-One detector is drawn by `layout/detector.py` from the PDK's PCells and the npn13G2 cell. The A and B
-paths are mirror images about the vertical axis. The LVC followers, the gain1 pair and its cascodes are
-common centroid with dummies, the loads and tails are interdigitated, the strobe's dummy gain1 mirrors
-its replica, and the gain1, gain2 and strobe outputs cross once. The delay line, the latch and the
-converter sit on the axis.
+One detector is drawn by `layout/detector.py` from the PDK's PCells and the npn13G2 cell. Devices sit in
+rows, and the wiring runs on horizontal Metal3 lanes in the channels between the rows, joined by vertical
+Metal4 links. The two nets of every differential pair run in lanes of equal length, side by side or
+nested about another pair (the phase and window lanes lie between VCC and VBN), with a wider space to
+the next pair, so that both see the same neighbours. No crossover is drawn. Where the two nets of a pair
+leave on opposite sides, as the slave latch's cross-coupled outputs do, their lanes overlap and run the
+same length.
+
+The placement is as follows:
+
+- LVC: the A and B followers are interdigitated about the axis (A B B A B A A B). The VTH follower sits
+  beside B, and shorted dummy units take its mirror place beside A. The A and B tails sit side by side
+  about the axis, and a dummy tail mirrors the VTH follower's tail.
+- gain1: the pairs and cascodes of the detector's gain1 and of the strobe's replica and dummy are
+  common-centroid quads with a dummy at each end, and the dummy mirrors the replica. The two loads of each
+  quad sit side by side.
+- gain2: a common-centroid quad (A B B A) with a dummy at each end.
+- Strobe: the delay line is on the axis with its loads in the order of its collectors. In each gate the
+  p side's two collectors sit side by side and the n side's one collector further out, which evens out
+  the two routes to the latch.
+- Latch: the slave is mirrored about the axis. The master sits left of it with the collectors of its two
+  outputs interdigitated and its inputs side by side. The four strobe followers sit right of the slave,
+  below the strobe gates, and each follower's tail lies between the follower and the clock unit that it
+  drives.
+
+The drawn detector's figures are listed below.
 
 | Figure | Value |
 |--------|-------|
-| area | 107,370 um2 |
-| wiring capacitance, extracted | 2,907 fF |
+| area | 114,270 um2 |
+| wiring capacitance, extracted | 2,920 fF |
 | DRC errors | 0 |
 | LVS | match |
 | threshold at tt, schematic | -0.0501 ps |
 | threshold at tt, extracted | 0.1880 ps |
 
 The schematic threshold comes from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0
---schematic` at commit 5f1bf83, and the extracted one from the CI run. The extracted netlist loads AL
-and BL, and the two sides of the gain1 and gain2 outputs, with unequal wiring capacitance, which the
-schematic lacks.
+--schematic` at commit 5f1bf83. The extracted one comes from the CI run of commit 797ed50, which was made
+on the drawing before its pairs were balanced. Area, DRC and LVS come from `signoff run
+signoff/detector.toml --only drc,lvs` on the present drawing.
+
+The wiring capacitance of each pair's two nets is listed below, as extracted by `make layout
+build/extracted/detector_merged.spice` and printed by `signoff sim signoff/vernier.toml pairs --corner tt`.
+Each figure sums every capacitor on the net, coupling to the other net of the pair included.
+
+| Pair | P (fF) | N (fF) | P - N (fF) |
+|------|--------|--------|------------|
+| STP, STN | 19.53 | 18.82 | +0.71 |
+| SKP, SKN | 20.14 | 19.48 | +0.65 |
+| g1p, g1n | 36.44 | 35.89 | +0.55 |
+| g2p, g2n | 20.27 | 20.21 | +0.05 |
+| ckpl, ckpn | 28.76 | 28.70 | +0.06 |
+| QP, QN | 17.06 | 16.52 | +0.54 |
+| sp, sn | 30.03 | 29.31 | +0.72 |
+| d1p, d1n | 28.34 | 28.01 | +0.33 |
+| d2p, d2n | 15.87 | 16.37 | -0.50 |
+| d3p, d3n | 12.96 | 12.35 | +0.61 |
+| d4p, d4n | 20.73 | 21.10 | -0.37 |
+| lp, ln | 30.00 | 29.35 | +0.65 |
+| kp, kn | 43.57 | 43.68 | -0.12 |
+| mp, mn | 18.25 | 18.67 | -0.42 |
+| skpl, skpn | 15.65 | 15.68 | -0.03 |
+| AL, BL | 49.77 | 48.43 | +1.34 |
+
+The rows pair_imbalance (at most 1 fF over the first fifteen pairs) and al_bl_imbalance (at most 2 fF)
+hold these figures. The strobe, clock and gain2 nets also carry less wiring than in the drawing of
+commit 1c54c54, extracted the same way: STP 19.5 fF against 29.4 fF, SKP 20.1 fF against 29.3 fF, ckpn
+28.7 fF against 33.5 fF and g2n 20.2 fF against 32.9 fF.
 
 ![drawn detector](detector_layout.png)
 
