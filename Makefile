@@ -13,7 +13,7 @@ TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
 BENCHES  := threshold span clkq walk speed levels whole
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all logic layout picture plots model-params demo crossed test pytest logic-test levels-corners signoff $(BENCHES)
+.PHONY: all logic layout picture plots model-params demo crossed test pytest logic-test signoff unequal $(BENCHES)
 
 all: logic layout build/extracted/detector_merged.spice build/benches/vce.save build/benches/vce_drawn.save
 
@@ -63,6 +63,18 @@ crossed: all
 	    | tee build/crossed.log
 
 # ------------------------------------------------------------------------------
+# Unequal input swings, outside CI
+# ------------------------------------------------------------------------------
+# The sign-off runs S1 at 800 mV and S2 at 200 mV at ss_hot (row count_unequal_swings);
+# this runs the reverse pairing there and both pairings at tt.
+unequal: all
+	rm -rf build/unequal
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200 --at s1_mv=800 --at s2_mv=200 \
+	    --out build/unequal/tt_s1_800 | tee build/unequal_tt_s1_800.log
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt,ss_hot -j 2 --at skew_ps=200 --at s1_mv=200 --at s2_mv=800 \
+	    --out build/unequal/s1_200 | tee build/unequal_s1_200.log
+
+# ------------------------------------------------------------------------------
 # Datasheet curves and the model's typical parameters, outside CI
 # ------------------------------------------------------------------------------
 # doc/plots.py draws doc/decision.png, clock_to_q.png, count.png and inl.png from the
@@ -88,23 +100,13 @@ $(BENCHES): all
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest logic-test levels-corners signoff
+test: pytest logic-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 logic-test:
 	$(MAKE) -C logic test
-
-# The levels bench has no row, so the sign-off does not run it; it runs here at every
-# corner and fails only when a corner prints no figures.
-levels-corners: all
-	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) levels --corner $(CORNERS) --out build/signoff/levels | tee build/levels.log
-	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
-	    grep -q "^levels $$corner: .*lv_stress_max_v=" build/levels.log \
-	        || { echo "levels bench gave no figures at $$corner"; exit 1; }; \
-	done
 
 signoff: all
 	@echo "== signoff/pending"

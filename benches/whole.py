@@ -15,6 +15,9 @@ from measure import MeasureError, run_ngspice  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# counting swing of each clock (mV), unless the run sets its own
+SWINGS = {"s1_mv": 400.0, "s2_mv": 400.0, "rf_mv": 400.0}
+
 # The tail gates put about 80 pF on VBN, which settles with a 6 ns time constant, so a
 # run that starts from zero spends 25 ns at the full time resolution before it can count.
 # A ramp with static inputs and long steps reaches the same state at a tenth of the cost,
@@ -52,6 +55,8 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         skew_ps = float(os.environ["SIGNOFF_SKEW_PS"])
+        swings = {name: float(os.environ.get(f"SIGNOFF_{name.upper()}", value))
+                  for name, value in SWINGS.items()}
         stdcell = os.path.join(os.environ["PDK_ROOT"], STDCELL)
     except KeyError as error:
         raise MeasureError(f"environment variable {error.args[0]} is not set") from None
@@ -61,9 +66,16 @@ def main():
     stress = os.path.join(ROOT, "build", "benches", "vce_drawn" if extracted else "vce")
 
     # start values
+    reruns = []
+
+    def repeated(text):
+        reruns.append(text)
+        print(f"# {text}", flush=True)
+
     run_ramp(lambda step: RAMP.format(header=header, netlist=netlist, cells=cells, stdcell=stdcell,
                                       step=step),
-             folder, "ramp", ["ramp.raw"], lambda text: print(f"# {text}", flush=True))
+             folder, "ramp", ["ramp.raw"], repeated)
+    print(f"reruns = {len(reruns)}", flush=True)
     write_start_values(folder / "ramp.raw", folder / "start.inc", ".ic")
 
     # counting run
@@ -72,7 +84,8 @@ def main():
     deck = deck.replace("@LOGIC@", logic)
     title, body = deck.split("\n", 1)
     deck = (f"{title}\n.include {header}\n.include {netlist}\n{cells}\n.include {stdcell}\n"
-            f".include start.inc\n.param skew_ps = {skew_ps:g}\n{body}")
+            f".include start.inc\n.param skew_ps = {skew_ps:g}\n"
+            + "".join(f".param {name} = {value:g}\n" for name, value in swings.items()) + body)
     # The rawfile of every HBT terminal is about 50 MB, so it is removed once the
     # figures are out, whether or not they pass.
     try:

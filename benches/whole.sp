@@ -2,7 +2,8 @@ whole vernier with the logic, one interval
 * ------------------------------------------------------------------------------
 * whole.sp    Vernier and logic counting one interval
 * ------------------------------------------------------------------------------
-* benches/whole.py adds the models, the cells and the start values, and sets skew_ps.
+* benches/whole.py adds the models, the cells and the start values, and sets skew_ps
+* and the counting swings.
 
 * ------------------------------------------------------------------------------
 * Timing plan
@@ -34,14 +35,17 @@ ibias   vcc    ib     100u
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm, 100 ps edges
 * ------------------------------------------------------------------------------
-* inputs held low at 800 mV swing, clocks at 800 mV until tswing, then 400 mV
-vswing  swing  0      pwl(0 0.4 {tswing} 0.4 {tswing+100p} 0.2)
+* inputs held low at 800 mV swing, clocks at 800 mV until tswing, then each at its own
+* counting swing (s1_mv, s2_mv, rf_mv)
+vsw1    sw1    0      pwl(0 0.4 {tswing} 0.4 {tswing+100p} {s1_mv/2000})
+vsw2    sw2    0      pwl(0 0.4 {tswing} 0.4 {tswing+100p} {s2_mv/2000})
+vswr    swr    0      pwl(0 0.4 {tswing} 0.4 {tswing+100p} {rf_mv/2000})
 vu1     u1     0      pulse(-1 1 {tds1} 100p 100p 400p {period})
 vu2     u2     0      pulse(-1 1 {tds2} 100p 100p 400p {period})
 vur     ur     0      pulse(-1 1 {tdrf} 100p 100p {trf/2-100p} {trf})
-bs1     s1x    0      v = {vdd} - 0.5 + v(swing)*v(u1)
-bs2     s2x    0      v = {vdd} - 0.5 + v(swing)*v(u2)
-brf     rfx    0      v = {vdd} - 0.5 + v(swing)*v(ur)
+bs1     s1x    0      v = {vdd} - 0.5 + v(sw1)*v(u1)
+bs2     s2x    0      v = {vdd} - 0.5 + v(sw2)*v(u2)
+brf     rfx    0      v = {vdd} - 0.5 + v(swr)*v(ur)
 rs1     s1x    s1     50
 rs2     s2x    s2     50
 rrf     rfx    rf     50
