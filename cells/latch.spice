@@ -4,14 +4,14 @@
 .subckt latch DP DN CKP CKN SKP SKN QP QN VBN VCC VEE
 
 * master strobe followers, one Vbe down for the clock pair
-* Their falling edge slews the clock pair's base charge, the tail's drain and about 27 fF
-* of wiring. At 0.5 mA the extracted detector decided 4.7 ps after the window's middle at
-* tt, and at 1.0 mA 3.0 ps (walk bench, CI runs of commits 9f3616c and 5f1bf83). More
-* current would break the power row.
+* The tails are rppd resistors, not mirrors: a 100 um sg13_hv drain hangs 50 fF or more
+* on ckpl and ckpn, which the follower must slew down while its side of the clock pair
+* turns off, and that fall sets the master's aperture. At 0.5 mA into a resistor the
+* strobe came 3.5 ps sooner than at 1.0 mA into a mirror (schematic, tt).
 xqfp    VCC    CKP    ckpl   VEE  npn13G2
 xqfn    VCC    CKN    ckpn   VEE  npn13G2
-xmfp    ckpl   VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  $ 1.0 mA
-xmfn    ckpn   VBN    VEE    VEE  sg13_hv_nmos w=200u l=2u ng=10 as=44p ad=38p ps=244.4u pd=203.8u  $ 1.0 mA
+xrfp    ckpl   VEE    VEE    rppd w=0.6u l=10u             $ 4.4 kohm, 0.5 mA at tt
+xrfn    ckpn   VEE    VEE    rppd w=0.6u l=10u             $ 4.4 kohm, 0.5 mA at tt
 
 * slave strobe followers
 xqgp    VCC    SKP    skpl   VEE  npn13G2

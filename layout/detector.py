@@ -21,15 +21,16 @@ RESISTOR = {                      # model   w      l
     "strobe.collector":           ("rsil",  0.5,   50.6),
     "gain1.load":                 ("rsil",  0.7,   39.76),
     "gain2.load":                 ("rsil",  0.8,   28.2),
-    "strobe.delay":               ("rppd",  1.0,   3.19),
+    "strobe.delay":               ("rppd",  0.5,   3.19),
     "strobe.master":              ("rsil",  0.8,   28.2),
     "strobe.slave":               ("rsil",  0.5,   43.7),
     "latch.master":               ("rsil",  0.8,   27.52),
     "latch.slave":                ("rsil",  0.5,   35.8),
+    "latch.follower_tail":        ("rppd",  0.6,   10.0),
 }
 CAPACITOR = {                     # w      l
     "lvc.decoupling":             (45.0,   45.0),
-    "strobe.delay":               (8.0,    8.0),
+    "strobe.delay":               (4.9,    4.9),
 }
 TRANSISTOR = {                    # model     w      l      ng
     "lvc.bleed":                  ("nmosHV",  100,   2,     10),
@@ -37,12 +38,11 @@ TRANSISTOR = {                    # model     w      l      ng
     "strobe.follower_tail":       ("nmosHV",  120,   2,     12),
     "gain1.tail":                 ("nmosHV",  200,   2,     20),
     "gain2.tail":                 ("nmosHV",  240,   2,     24),
-    "strobe.delay_tail":          ("nmosHV",  60,    2,     6),
+    "strobe.delay_tail":          ("nmosHV",  30,    2,     3),
     "strobe.phase_tail":          ("nmosHV",  60,    2,     6),
     "strobe.window_tail":         ("nmosHV",  40,    2,     4),
     "strobe.master_tail":         ("nmosHV",  240,   2,     24),
     "strobe.slave_tail":          ("nmosHV",  100,   2,     10),
-    "latch.master_follower":      ("nmosHV",  200,   2,     10),
     "latch.slave_follower":       ("nmosHV",  40,    2,     4),
     "latch.master_tail":          ("nmosHV",  240,   2,     24),
     "latch.slave_tail":           ("nmosHV",  120,   2,     12),
@@ -620,6 +620,11 @@ def gain1_band(drawing):
             Channel("inputs", (1.0, *lanes["e"]), "VBN", APART, "AL", "BL", APART, "vthl"), tails]
 
 
+# pitch of the delay-line tails, that of the wider tails of the first drawing, which keeps
+# their drains under the stages and the strobe's inner pairs balanced
+DELAY_TAIL = 17.18
+
+
 def strobe_band(drawing):
     """gain2 on the left, the strobe's delay line on the axis, its pulse gates on the right, and all their tails."""
     resistors, units, upper, lower = Row(), Row(), Row(), Row()
@@ -635,13 +640,17 @@ def strobe_band(drawing):
     for j in range(8):
         net = f"d{j // 2 + 1}{'np'[j % 2]}"
         centre = (j - 3.5) * 9.8
-        resistors.add("strobe", cap, centre - 4.0, {"top": net, "bottom": "VEE"}, flip=True)
+        resistors.add("strobe", cap, centre - CAPACITOR["strobe.delay"][0] / 2, {"top": net, "bottom": "VEE"}, flip=True)
         resistor(drawing, resistors, "strobe", "strobe.delay", centre + 2.2, net, "VCC")
     stage = {}
     for k in range(1, 5):
         before = ("sp", "sn") if k == 1 else (f"d{k - 1}p", f"d{k - 1}n")
-        stage[9 + 2 * k] = (f"d{k}n", before[0], f"de{k}", False)
-        stage[10 + 2 * k] = (f"d{k}p", before[1], f"de{k}", False)
+        # the first stage's units swapped, so that sp and sn run equally far to the pulse gate
+        first, second = 9 + 2 * k, 10 + 2 * k
+        if k == 1:
+            first, second = second, first
+        stage[first] = (f"d{k}n", before[0], f"de{k}", False)
+        stage[second] = (f"d{k}p", before[1], f"de{k}", False)
     npns(units, "strobe", {10: "VBN", 19: "VBN"} | stage)
 
     # followers of the delayed phases
@@ -669,7 +678,9 @@ def strobe_band(drawing):
     left = pack(drawing, upper, "strobe", left + TIE_GAP, [("strobe.phase_tail", tail("lp", "D2"), False),
                                                           ("strobe.phase_tail", tail("ln"), False)])
     left = pack(drawing, upper, "strobe", left + TIE_GAP, tie)
-    pack(drawing, upper, "strobe", left + TIE_GAP, [("strobe.delay_tail", tail(f"de{k}"), False) for k in range(1, 5)])
+    gap = DELAY_TAIL - drawing.transistor("strobe.delay_tail").extent.width()
+    pack(drawing, upper, "strobe", left + TIE_GAP + gap / 2, [("strobe.delay_tail", tail(f"de{k}", gate="G1"), False) for k in range(1, 5)],
+         gap=gap)
     pack(drawing, upper, "strobe", 62.0, [("strobe.slave_tail", tail("ls"), False)])
     pack(drawing, lower, "gain2", -93.0, [("gain2.tail", tail("g2.e"), False)])
     pack(drawing, lower, "strobe", 33.0, [("strobe.master_tail", tail("le"), False)])
@@ -683,6 +694,11 @@ def strobe_band(drawing):
                     "d1p", "d1n", APART, (1.0, "g2.e", "le"), APART, "g1n", "g1p", APART, "d4n", "d4p", APART,
                     (0.6, "de1", "de2", "de3", "de4", "ls"), APART, "sn", "sp", APART, "d2n", "d2p"), upper,
             Channel("strobe_tails", "VBN", (1.0, "g2.e", "le"), (2.0, "VEE")), lower]
+
+
+# room of each master follower's tail resistor, which keeps the slave's tails where the
+# mirrors of the first drawing put them
+FOLLOWER_TAIL = 26.7
 
 
 def latch_band(drawing):
@@ -706,8 +722,11 @@ def latch_band(drawing):
     tie = [("ptap1", {"up": "VEE"}, False)]
     left = pack(drawing, tails, "latch", -93.5, [("latch.master_tail", tail("mt"), False)])
     left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
-    left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.master_follower", tail("ckpn"), False),
-                                                      ("latch.master_follower", tail("ckpl"), False)])
+    left += TIE_GAP
+    for net in ("ckpn", "ckpl"):
+        cell = drawing.resistor("latch.follower_tail")
+        tails.add("latch", cell, left + FOLLOWER_TAIL / 2 - cell.extent.center().x, {"high": (net, 0.6), "low": ("VEE", 0.6)})
+        left += FOLLOWER_TAIL
     left = pack(drawing, tails, "latch", left + TIE_GAP, tie)
     left = pack(drawing, tails, "latch", left + TIE_GAP, [("latch.slave_follower", tail("skpn"), False),
                                                       ("latch.slave_follower", tail("skpl"), False)])
