@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 from measure import (MeasureError, SimulationError, WaveformError, crossings,  # noqa: E402
                      held_value, least_magnitude, load_wrdata, nearest_crossing,
                      run_ngspice, search_near, settled_swing, value_at)
+from measure.cpu import report_cpu  # noqa: E402
 
 PS = 1e-12
 PERIOD = 1e-9
@@ -584,6 +585,8 @@ def main(name, measure):
             figure("reruns", bench.reruns, 0)
     except MeasureError as error:
         sys.exit(f"{name}: {error}")
+    finally:
+        report_cpu()
 
 
 if __name__ == "__main__":

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, os.getcwd())
+from measure.cpu import report_cpu  # noqa: E402
+
 CORNERS = ("slow", "fast")
 FIGURES = [f"{check}_slack_{corner}_ns" for corner in CORNERS for check in ("setup", "hold")] \
     + ["route_drc_violations", "antenna_violations"]
@@ -138,3 +141,5 @@ if __name__ == "__main__":
         main()
     except FlowError as fault:
         sys.exit(f"flow.py: {fault}")
+    finally:
+        report_cpu()

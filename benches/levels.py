@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from hierarchy import flatten, read_cells  # noqa: E402
 from measure import MeasureError, load_wrdata, run_ngspice  # noqa: E402
+from measure.cpu import report_cpu  # noqa: E402
 
 TOP = "xdet a b vth q vbn vr vmid vcc vddl 0 detector"
 LV_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -316,3 +317,5 @@ if __name__ == "__main__":
         main()
     except (MeasureError, OSError, KeyError) as fault:
         sys.exit(f"levels.py: {fault}")
+    finally:
+        report_cpu()

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from model_sim import MODEL, logic_sources, macro, run_icarus  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
+from measure.cpu import report_cpu  # noqa: E402
 
 TESTBENCH = ROOT / "logic" / "tb" / "model_tb.sv"
 PARAMS = ROOT / "model" / "params_tt.txt"
@@ -58,4 +59,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        report_cpu()

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from measure import MeasureError  # noqa: E402
+from measure.cpu import report_cpu  # noqa: E402
 from measure.pairs import flat, imbalance, largest, subcircuit, wiring  # noqa: E402
 
 # nets of the flat extracted detector, positive side first
@@ -55,4 +56,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        report_cpu()

@@ -12,6 +12,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from detector_bench import detector_is_extracted, run_ramp, write_start_values  # noqa: E402
 from measure import MeasureError, run_ngspice  # noqa: E402
+from measure.cpu import report_cpu  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -105,3 +106,5 @@ if __name__ == "__main__":
         main()
     except (MeasureError, OSError) as fault:
         sys.exit(f"whole.py: {fault}")
+    finally:
+        report_cpu()

@@ -567,7 +567,8 @@ def test_bench_prints_its_reruns_also_when_it_fails(signoff, monkeypatch, capsys
     with pytest.raises(SystemExit, match="threshold: no threshold"):
         bench.main("threshold", measure)
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["detector_extracted = 0", "reruns = 2"]
+    assert lines[:2] == ["detector_extracted = 0", "reruns = 2"]
+    assert len(lines) == 3 and lines[2].startswith("# cpu ")
 
 
 # ------------------------------------------------------------------------------

@@ -122,7 +122,9 @@ def test_bench_prints_both_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     assert "pair_imbalance_ff = 2.500" in done.stdout
     assert "al_bl_imbalance_ff = 2.500" in done.stdout
-    assert done.stdout.count("\n# ") + done.stdout.startswith("# ") == len(bench.PAIRS) + 1
+    comments = [line for line in done.stdout.splitlines() if line.startswith("# ")]
+    assert len([line for line in comments if not line.startswith("# cpu ")]) == len(bench.PAIRS) + 1
+    assert comments[-1].startswith("# cpu ")
 
 
 def test_bench_fails_on_a_missing_net(tmp_path):

@@ -226,3 +226,23 @@ predicted at +0.08 ps, scratch run of the model bench at tt). The bench stopped 
 threshold error. The skew runs now straddle the zero that the lone-edge runs predict, and the fault's
 model bench gave -2.52 ps at tt.
 
+
+## 25 Clock crossing taken for the decision instant
+
+The walk bench first took the decision instant as the master clock pair's crossing against the middle of
+the held difference at the master's input, from two runs just above the threshold. On the extracted
+detector of commit 1c54c54 it read -5.86 ps at tt, while A's threshold shift put the decision 2.98 ps
+after the middle (walk bench at tt on that tree), so the A path's own term came out as 13.27 ps. After
+the crossing the master keeps tracking until its clock follower has slewed the far side of the clock pair
+down, so the master's aperture lies after the crossing, by about 9 ps at tt and 16 ps at ss_hot on that
+drawing. The bench now measures the A path's term from the waveforms, as the delay of A's follower at
+200 mV and at 800 mV, and takes the instant as what remains of A's shift. The crossing is still printed,
+as `clock_crossing_ps`.
+
+## 26 sp and sn apart after the smaller delay capacitors
+
+With the delay line at 0.15 mA a stage, its capacitors shrank from 8 um to 4.9 um a side, and the pairs
+bench read 1.16 fF between sp and sn against 1 fF. The sp route to the pulse gate is 15 um longer than
+sn's, and the larger capacitor's VEE plate had sat 0.3 um from sn's link and made up for it by 0.36 fF.
+The first delay stage's two units were swapped, so that sp and sn now run equally far, and the pair reads
+0.12 fF (`signoff sim signoff/vernier.toml pairs --corner tt`, commit 0d4ec5c).
