@@ -4,14 +4,16 @@
 .subckt latch DP DN CKP CKN SKP SKN QP QN VBN VCC VEE
 
 * master strobe followers, one Vbe down for the clock pair
-* The tails are rppd resistors, not mirrors: a 100 um sg13_hv drain hangs 50 fF or more
-* on ckpl and ckpn, which the follower must slew down while its side of the clock pair
-* turns off, and that fall sets the master's aperture. At 0.5 mA into a resistor the
-* strobe came 3.5 ps sooner than at 1.0 mA into a mirror (schematic, tt).
+* The tails are rppd resistors, not mirrors. The current of each follower, falling with
+* VCC, sets the strobe's delay, and a tail of 0.2 mA into a resistor put the decision in
+* the held window's middle on the drawn detector at every corner, within 1.7 ps of walk
+* (threshold shift from 200 to 800 mV). Mirrors from VBN lose current at ss_hot and hang
+* 15 fF or more of drain on ckpl and ckpn, and at 0.35 mA they put the decision at ss_hot
+* 5 ps later than at tt.
 xqfp    VCC    CKP    ckpl   VEE  npn13G2
 xqfn    VCC    CKN    ckpn   VEE  npn13G2
-xrfp    ckpl   VEE    VEE    rppd w=0.6u l=10u             $ 4.4 kohm, 0.5 mA at tt
-xrfn    ckpn   VEE    VEE    rppd w=0.6u l=10u             $ 4.4 kohm, 0.5 mA at tt
+xrfp    ckpl   VEE    VEE    rppd w=0.6u l=26u             $ 11.3 kohm, 0.2 mA at tt
+xrfn    ckpn   VEE    VEE    rppd w=0.6u l=26u             $ 11.3 kohm, 0.2 mA at tt
 
 * slave strobe followers
 xqgp    VCC    SKP    skpl   VEE  npn13G2

@@ -60,7 +60,8 @@ not built yet names the part that will bring its coverage, and that part stands 
      - A decision instant delta off the window's middle gives 1.5 delta of amplitude walk.
      - medium
      - the strobe path is a replica of the LVC and gain1 at the same current.
-     - walk bench ``decision_instant_error_ps`` at every corner
+     - walk bench ``decision_instant_ps`` with the A path apart (rows ``decision_instant``, ``a_path``,
+       ``walk_a``, ``walk_b``), every corner
    * - 8
      - The 1 ps linearity sweep was a make target, so the locked INL figure was never printed in CI.
      - medium
@@ -339,3 +340,148 @@ section 3, on the extracted detector unless the row says schematic.
        the step grid (doc/failures.md, entries 11 and 12).
      - one 30-sample threshold run at ss_hot outside CI, named in README.md: all 30 samples ran, and
        the offset was -4.86 to +4.02 ps at 3 sigma
+
+4 Findings of the drawn-detector review and of the plan beyond the specification
+================================================================================
+
+The landing of the drawn detector, the model, the flow and the datasheet was read again by reviewers who
+had no part in it, and the plan's section for the work beyond the specification was reviewed with it.
+Each finding is listed below with the fix taken and the bench, row or test that covers it. A finding
+whose part is not built yet names that part, which stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - Unequal swings turned the walk into a count error: with S1 at 200 mV and S2 at 800 mV at ss_hot,
+       200 ps counted N = 19 (error -1.20).
+     - high
+     - the decision instant, the A path's own term and the walk get budgets of 1, 1.5 and 3 ps; the
+       strobe and clock wiring is mirrored, the master's strobe followers have resistor tails, whose
+       current sets the strobe's delay.
+     - row ``count_unequal_swings`` (S1 at 800 mV, S2 at 200 mV, ss_hot); ``make unequal`` for the
+       reverse pairing and for tt, recorded in the datasheet; walk rows ``decision_instant``,
+       ``a_path``, ``walk_a``, ``walk_b`` at every corner
+   * - 45
+     - The strobe and clock wiring was not mirrored: STP 29.4 fF against STN 17.2 fF, ckpn 33.5 fF
+       against ckpl 29.9 fF.
+     - high
+     - mirrored routes, every pair within 1 fF and AL, BL within 2 fF, with no capacitance added.
+     - pairs bench, rows ``pair_imbalance`` and ``al_bl_imbalance``; planted fault ``qn_link_column``
+   * - 46
+     - The documents claimed interdigitated LVC tails and gain1 loads, a VTH follower beside B with a
+       mirrored dummy, and crossovers that the drawing did not have.
+     - medium
+     - README.md section 4 and the datasheet's layout section describe the drawing as built.
+     - the pair table of the datasheet, from the pairs bench; ``doc/detector_layout.png``
+   * - 47
+     - The whole bench drove every clock at one swing with nominal devices and the schematic top, so
+       no count row saw the walk, the mismatch of D1 against D2 or the RF branches.
+     - high
+     - a counting swing for each clock in the whole bench; the drawn top and the offset trim follow.
+     - row ``count_unequal_swings``; the drawn top and the trim stand in ``signoff/pending``
+       (drawn-top, offset-trim)
+   * - 48
+     - Power stood at 188.87 mW of 190 at tt with the logic at OpenSTA's default activity.
+     - medium
+     - the master strobe followers at 0.5 mA into resistors, the delay line at 0.15 mA a stage, the
+       bias branch at 1 mA; the logic's power from the activity of a gate-level run of one
+       measurement.
+     - row ``power_budget`` (175 mW at tt); levels bench ``i_vcc_*_ma`` for each cell at every corner
+       and the datasheet's table of them
+   * - 49
+     - Vce reached 1.4799 V at ff_cold on gain1's pair with both pads at VCC-0.9 V, and the levels
+       bench's figures had no limit.
+     - medium
+     - VR 0.40 V below VCC in place of 0.35 V.
+     - rows ``vce_margin`` (whole run, 1.45 V), ``vce_static`` and ``lv_stress`` (levels bench) at
+       every corner; ``make crossed`` at the crossed corners (doc/crossed_corners.md)
+   * - 50
+     - The three model detectors share one parameter set, so INL is the sweep's step.
+     - medium
+     - each model detector its own parameters, in the logic's closure and modes.
+     - signoff/pending (logic-closure-and-modes)
+   * - 51
+     - ``detector_extracted`` read 1 for any flat netlist, with or without wiring capacitors.
+     - medium
+     - the flag also needs the extracted wiring capacitors inside the detector.
+     - tests/test_benches_detector.py on cells/detector.spice, flat netlists without capacitors and a
+       small extracted case
+   * - 52
+     - The model's threshold error was printed to four decimals from a 0.1 ps search.
+     - low
+     - the error to the search's resolution and a second predicted figure, in the logic's closure and
+       modes.
+     - signoff/pending (logic-closure-and-modes)
+   * - 53
+     - A run repeated at a finer step was noted only in a journal.
+     - medium
+     - every bench prints ``reruns``, counted where a run is repeated.
+     - the sign-off log; tests with a run that fails numerically once
+   * - 54
+     - The logic bench read only its failure count and ran on committed parameters.
+     - medium
+     - the check count and the parameters of the same run, in the logic's closure and modes.
+     - signoff/pending (logic-closure-and-modes)
+   * - 55
+     - The noise span without its factor 2 or Z, the slew without its 0.5, and a clock-to-Q crossing in
+       the wrong direction passed the tests.
+     - medium
+     - the noise arithmetic is a function of its own; clock-to-Q takes the direction of the change.
+     - tests/test_benches_span.py, test_benches_detector.py and test_measure_edges.py, with unequal
+       values that each slip moves
+   * - 56
+     - slack_slow misses by the fanout buffers in front of two paths, and Yosys merged the copies.
+     - high
+     - copies with keep and a registered enable, in the logic's closure and modes.
+     - signoff/pending (slack_slow)
+   * - 57
+     - No test checks N, POL and ERR one edge before DONE, START during a count, POL's capture instant
+       or START held through reset, and the routed netlist is never simulated.
+     - medium
+     - those tests and a gate-level case, in the logic's closure and modes.
+     - signoff/pending (logic-closure-and-modes)
+   * - 58
+     - The plan first gave the instant 2 ps and the walk 3 ps, and inferred the instant from the
+       thresholds, so the A path's own term could not be told apart.
+     - high
+     - the instant 1 ps and the A path 1.5 ps. The A path's term is measured from the waveforms, as
+       A's follower delay at 200 and 800 mV, and the instant is what remains of A's shift. The master
+       clock crossing against the held difference's middle leads that instant by the master's aperture
+       (doc/failures.md, entry 25) and is printed beside it.
+     - walk bench rows ``decision_instant``, ``a_path``, ``walk_a`` and ``walk_b`` at every corner;
+       tests/test_measure_pulses.py and test_benches_walk.py
+   * - 59
+     - Trim switches on gain1's outputs would slow the data path against the strobe's replica.
+     - high
+     - the trim current is steered into the cascode emitters, with the same switches on the replica and
+       the dummy.
+     - signoff/pending (offset-trim)
+   * - 60
+     - Averaging 64 beats that straddle the wrap adds counts of 100 to counts of 0.
+     - high
+     - each count brought within half a beat of the first, in the logic's closure and modes.
+     - signoff/pending (logic-closure-and-modes)
+   * - 61
+     - A trim search of its own and more whole runs would take the sign-off past its CPU budget.
+     - medium
+     - one unequal-swing run in CI, the others a make target; each bench prints its CPU time.
+     - README.md's table of each bench's CPU time in the CI run (doc/cpu.py)
+   * - 62
+     - The first power budget counted cuts that would move the instant or raise Vce, and the block
+       currents of the plan added to 38 mA against 55 mA drawn.
+     - medium
+     - the budget is rebased on each cell's current at tt from the operating point.
+     - levels bench ``i_vcc_*_ma``; the datasheet's table of cell currents; row ``power_budget``
+   * - 63
+     - The drawn top's rails were sized for 60 mA, its logic pins were out of the flow's layers, and its
+       configuration lacked corners.
+     - low
+     - rails for 75 mA, logic pins on Metal2 to Metal4, four corners, in the drawn top.
+     - signoff/pending (drawn-top)

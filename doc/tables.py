@@ -21,9 +21,12 @@ FIGURES = (
     ("Strobe pulse width (ps)",                               "span",      "pulse_width_ps",              1),
     ("Least abs(QP-QN) over a held cycle (V)",                "span",      "hold_dip_min_v",              4),
     ("Clock-to-Q, largest of four cases (ps)",                "clkq",      "clock_to_q_ps",               2),
-    ("Decision instant after the window's middle, A (ps)",    "walk",      "decision_instant_error_ps",   2),
-    ("Decision instant after the window's middle, B (ps)",    "walk",      "decision_instant_error_b_ps", 2),
-    ("Threshold shift, 200 to 800 mV (ps, stretch)",          "walk",      "threshold_shift_ps",          2),
+    ("Decision instant after the window's middle (ps)",       "walk",      "decision_instant_ps",         2),
+    ("A path's own delay change, 200 to 800 mV (ps)",         "walk",      "a_path_ps",                   2),
+    ("Threshold shift with A's swing, 200 to 800 mV (ps)",    "walk",      "threshold_shift_a_ps",        2),
+    ("Threshold shift with B's swing, 200 to 800 mV (ps)",    "walk",      "threshold_shift_b_ps",        2),
+    ("Threshold shift, all five searches (ps, stretch)",      "walk",      "threshold_shift_ps",          2),
+    ("Master clock crossing after the window's middle (ps)",  "walk",      "clock_crossing_ps",           2),
     ("Wrong decisions at 1.5 GHz (stretch)",                  "speed",     "wrong_decisions",             0),
     ("Count N at 200 ps",                                     "whole",     "n_count",                     0),
     ("Count error at 200 ps (counts)",                        "whole",     "count_error",                 3),
@@ -33,9 +36,27 @@ FIGURES = (
     ("Largest forward Vbc over the run (V)",                  "whole",     "vbc_fwd_max_v",               4),
     ("Power of VCC (mW)",                                     "whole",     "power_vcc_mw",                2),
     ("Power of VDDL (mW)",                                    "whole",     "power_vddl_mw",               2),
+    ("Power with the logic's estimate (mW)",                  "whole",     "power_mw",                    2),
+    ("Largest Vce, static pad states (V)",                    "levels",    "vce_max_v",                   4),
+    ("sg13_lv stress margin while VDDL ramps (V)",            "levels",    "lv_stress_margin_v",          4),
     ("Model threshold (ps)",                                  "model",     "threshold_model_ps",          4),
     ("Model threshold minus extracted (ps)",                  "model",     "threshold_error_ps",          4),
     ("INL of the model, 0 to 900 ps (counts)",                "model",     "inl_counts",                  3),
+)
+
+# supply current of each cell from the levels bench's operating point: label, name
+CURRENTS = (
+    ("lvc",                          "i_vcc_lvc_ma"),
+    ("gain1",                        "i_vcc_gain1_ma"),
+    ("gain2",                        "i_vcc_gain2_ma"),
+    ("strobe",                       "i_vcc_strobe_ma"),
+    ("latch",                        "i_vcc_latch_ma"),
+    ("cml2cmos",                     "i_vcc_cml2cmos_ma"),
+    ("detector",                     "i_vcc_detector_ma"),
+    ("rfclk",                        "i_vcc_rfclk_ma"),
+    ("cml2cmos of the clock",        "i_vcc_clock_cml2cmos_ma"),
+    ("bias",                         "i_vcc_bias_ma"),
+    ("front end, three detectors",   "i_vcc_front_end_ma"),
 )
 
 # fitted model parameters: label, name, digits
@@ -93,6 +114,12 @@ def main(folder):
     print("|---|" + "---|" * len(CORNERS) + "---|")
     for label, bench, name, digits in FIGURES:
         print(row(label, bench, name, digits) + f" {bench} |")
+
+    print()
+    print("| VCC current (mA) | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for label, name in CURRENTS:
+        print(row(label, "levels", name, 2))
 
     print()
     print("| Parameter | " + " | ".join(CORNERS) + " |")
