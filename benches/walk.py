@@ -145,9 +145,10 @@ def measure_crossing(bench, nominal):
 # ------------------------------------------------------------------------------
 
 def measure(bench):
-    nominal = bench.threshold(resolution=RESOLUTION, label="A 400 mV")
+    nominal = bench.threshold(resolution=RESOLUTION, label="A 400 mV", probes=LATCH + PULSE + (FOLLOWER,))
     thresholds = {("a", SWING): nominal.value}
     figure("threshold_400mv_ps", nominal.value / PS)
+    figure("a_follower_delay_400mv_ps", search_delay(nominal) / PS)
     figure("clock_crossing_ps", measure_crossing(bench, nominal) / PS)
 
     delays = {}

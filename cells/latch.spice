@@ -4,16 +4,15 @@
 .subckt latch DP DN CKP CKN SKP SKN QP QN VBN VCC VEE
 
 * master strobe followers, one Vbe down for the clock pair
-* The tails are rppd resistors, not mirrors. The current of each follower, falling with
-* VCC, sets the strobe's delay, and a tail of 0.2 mA into a resistor put the decision in
-* the held window's middle on the drawn detector at every corner, within 1.7 ps of walk
-* (threshold shift from 200 to 800 mV). Mirrors from VBN lose current at ss_hot and hang
-* 15 fF or more of drain on ckpl and ckpn, and at 0.35 mA they put the decision at ss_hot
-* 5 ps later than at tt.
+* The tails are rppd resistors, not mirrors. The current of each follower sets the
+* strobe's delay, and 0.2 mA into a resistor puts the decision within 0.9 ps of the held
+* window's middle at every corner on the drawn detector (walk bench). Mirrors from VBN
+* lose current at ss_hot and hang 15 fF or more of drain on ckpl and ckpn: at 0.35 mA
+* they put the decision at ss_hot 5 ps later than at tt.
 xqfp    VCC    CKP    ckpl   VEE  npn13G2
 xqfn    VCC    CKN    ckpn   VEE  npn13G2
-xrfp    ckpl   VEE    VEE    rppd w=0.6u l=26u             $ 11.3 kohm, 0.2 mA at tt
-xrfn    ckpn   VEE    VEE    rppd w=0.6u l=26u             $ 11.3 kohm, 0.2 mA at tt
+xrfp    ckpl   VEE    VEE    rppd w=0.6u l=25u             $ 10.9 kohm, 0.2 mA at tt
+xrfn    ckpn   VEE    VEE    rppd w=0.6u l=25u             $ 10.9 kohm, 0.2 mA at tt
 
 * slave strobe followers
 xqgp    VCC    SKP    skpl   VEE  npn13G2

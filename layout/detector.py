@@ -26,7 +26,7 @@ RESISTOR = {                      # model   w      l
     "strobe.slave":               ("rsil",  0.5,   43.7),
     "latch.master":               ("rsil",  0.8,   27.52),
     "latch.slave":                ("rsil",  0.5,   35.8),
-    "latch.follower_tail":        ("rppd",  0.6,   26.0),
+    "latch.follower_tail":        ("rppd",  0.6,   25.0),
 }
 CAPACITOR = {                     # w      l
     "lvc.decoupling":             (45.0,   45.0),

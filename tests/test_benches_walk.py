@@ -59,7 +59,7 @@ class WalkBench:
 def test_walk_figures_from_both_inputs(monkeypatch, capsys):
     fake = WalkBench(1 * PS, 3 * PS, -2 * PS)
     monkeypatch.setattr(walk, "measure_crossing", lambda bench, nominal: -6 * PS)
-    delays = {0.8: 2.0 * PS, 0.2: 3.5 * PS}
+    delays = {0.8: 2.0 * PS, 0.4: 2.5 * PS, 0.2: 3.5 * PS}
     monkeypatch.setattr(walk, "search_delay", lambda found: delays[found.low.swing_a])
     walk.measure(fake)
     figures = printed(capsys.readouterr().out)
@@ -72,6 +72,7 @@ def test_walk_figures_from_both_inputs(monkeypatch, capsys):
     assert figures["threshold_shift_b_ps"] == pytest.approx(3.0, abs=0.2)
     assert figures["clock_crossing_ps"] == pytest.approx(-6.0)
     assert figures["a_follower_delay_800mv_ps"] == pytest.approx(2.0)
+    assert figures["a_follower_delay_400mv_ps"] == pytest.approx(2.5)
     assert figures["a_follower_delay_200mv_ps"] == pytest.approx(3.5)
     assert figures["a_path_ps"] == pytest.approx(1.5)
     assert figures["decision_instant_ps"] == pytest.approx((4.5 - 1.5) / 1.5, abs=0.1)
