@@ -69,10 +69,15 @@ crossed: all
 # this runs the reverse pairing there and both pairings at tt.
 unequal: all
 	rm -rf build/unequal
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200 --at s1_mv=800 --at s2_mv=200 \
-	    --out build/unequal/tt_s1_800 | tee build/unequal_tt_s1_800.log
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt,ss_hot -j 2 --at skew_ps=200 --at s1_mv=200 --at s2_mv=800 \
-	    --out build/unequal/s1_200 | tee build/unequal_s1_200.log
+	mkdir -p build/unequal
+	-$(SIGNOFF) sim $(CONFIG) whole --corner tt --at skew_ps=200 --at s1_mv=800 --at s2_mv=200 \
+	    --out build/unequal/s1_800 > build/unequal/s1_800.log
+	-$(SIGNOFF) sim $(CONFIG) whole --corner tt,ss_hot -j 2 --at skew_ps=200 --at s1_mv=200 --at s2_mv=800 \
+	    --out build/unequal/s1_200 > build/unequal/s1_200.log
+	@for run in "tt s1_mv=800" "tt s1_mv=200" "ss_hot s1_mv=200"; do \
+	    grep -h "^whole $${run% *} $${run#* }.*count_error=" build/unequal/*.log \
+	        || { echo "no count from the whole run at $$run"; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Datasheet curves and the model's typical parameters, outside CI

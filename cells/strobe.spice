@@ -24,29 +24,29 @@ xqd1p   d1n    sp     de1    VEE  npn13G2
 xqd1n   d1p    sn     de1    VEE  npn13G2
 xrd1p   VCC    d1p    VEE    rppd w=0.5u l=3.19u           $ 1.76 kohm
 xrd1n   VCC    d1n    VEE    rppd w=0.5u l=3.19u
-xcd1p   d1p    VEE    cap_cmim w=4.9u l=4.9u               $ 36 fF sets the stage delay
-xcd1n   d1n    VEE    cap_cmim w=4.9u l=4.9u
+xcd1p   d1p    VEE    cap_cmim w=4.7u l=4.7u               $ 33 fF sets the stage delay
+xcd1n   d1n    VEE    cap_cmim w=4.7u l=4.7u
 xmd1    de1    VBN    VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 xqd2p   d2n    d1p    de2    VEE  npn13G2
 xqd2n   d2p    d1n    de2    VEE  npn13G2
 xrd2p   VCC    d2p    VEE    rppd w=0.5u l=3.19u
 xrd2n   VCC    d2n    VEE    rppd w=0.5u l=3.19u
-xcd2p   d2p    VEE    cap_cmim w=4.9u l=4.9u
-xcd2n   d2n    VEE    cap_cmim w=4.9u l=4.9u
+xcd2p   d2p    VEE    cap_cmim w=4.7u l=4.7u
+xcd2n   d2n    VEE    cap_cmim w=4.7u l=4.7u
 xmd2    de2    VBN    VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 xqd3p   d3n    d2p    de3    VEE  npn13G2
 xqd3n   d3p    d2n    de3    VEE  npn13G2
 xrd3p   VCC    d3p    VEE    rppd w=0.5u l=3.19u
 xrd3n   VCC    d3n    VEE    rppd w=0.5u l=3.19u
-xcd3p   d3p    VEE    cap_cmim w=4.9u l=4.9u
-xcd3n   d3n    VEE    cap_cmim w=4.9u l=4.9u
+xcd3p   d3p    VEE    cap_cmim w=4.7u l=4.7u
+xcd3n   d3n    VEE    cap_cmim w=4.7u l=4.7u
 xmd3    de3    VBN    VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 xqd4p   d4n    d3p    de4    VEE  npn13G2
 xqd4n   d4p    d3n    de4    VEE  npn13G2
 xrd4p   VCC    d4p    VEE    rppd w=0.5u l=3.19u
 xrd4n   VCC    d4n    VEE    rppd w=0.5u l=3.19u
-xcd4p   d4p    VEE    cap_cmim w=4.9u l=4.9u
-xcd4n   d4n    VEE    cap_cmim w=4.9u l=4.9u
+xcd4p   d4p    VEE    cap_cmim w=4.7u l=4.7u
+xcd4n   d4n    VEE    cap_cmim w=4.7u l=4.7u
 xmd4    de4    VBN    VEE    VEE  sg13_hv_nmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 
 * delayed phases one Vbe down for the lower pairs

@@ -240,14 +240,12 @@ section 3, on the extracted detector unless the row says schematic.
      - The decision instant lay 1.5 to 7.2 ps after the window's middle, because the strobe path after
        the gain1 replica held the pulse gate and 0.3 mA followers against gain2 alone.
      - high
-     - the replica and its dummy are ``gain1`` instances, the master pulse gate has gain2's current,
-       loads and load, and the master's strobe followers run at 1.0 mA. They have no twin in the data
-       path, where a follower would put gain2's Vce over the limit, which the decision-instant figures
-       show.
-     - walk bench ``decision_instant_error_ps`` (A's swing) and ``decision_instant_error_b_ps`` (B's
-       swing); ``amplitude_walk`` at every corner. On the extracted detector the instant lies 3.0 ps
-       late at tt and 7.4 ps at ss_hot, and the row is missed at ss_hot after three attempts
-       (signoff/pending, amplitude-walk; doc/failures.md, entry 20)
+     - the replica and its dummy are ``gain1`` instances and the master pulse gate has gain2's current,
+       loads and load. The master's strobe followers, which have no twin in the data path, run into
+       resistor tails whose current sets the strobe's delay, and every pair of the drawn detector is
+       balanced (doc/failures.md, entries 20 and 25).
+     - walk bench rows ``decision_instant``, ``a_path``, ``walk_a`` and ``walk_b``, and the stretch row
+       ``amplitude_walk``, at every corner on the extracted detector
    * - 30
      - An 800 mV edge drew 100 to 200 fF of charge through each LVC follower's 330 ohm collector load,
        which put 0.50 to 0.55 V forward on its base-collector junction.

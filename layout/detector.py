@@ -3,14 +3,22 @@
 # detector.py    Layout of the in-phase skew detector
 # ------------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 sys.path[:0] = [f"{KIT}/libs.tech/klayout/python", f"{KIT}/libs.tech/klayout/python/pycell4klayout-api/source/python"]
 
+# The PCell library writes each preprocessed module to one fixed name in the temporary
+# folder and deletes it after loading, so two drawings that start together break each
+# other. Each drawing loads it from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="detector-pcells-")
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 # ------------------------------------------------------------------------------
 # Device sizes, as in cells/*.spice (um)
@@ -30,7 +38,7 @@ RESISTOR = {                      # model   w      l
 }
 CAPACITOR = {                     # w      l
     "lvc.decoupling":             (45.0,   45.0),
-    "strobe.delay":               (4.9,    4.9),
+    "strobe.delay":               (4.7,    4.7),
 }
 TRANSISTOR = {                    # model     w      l      ng
     "lvc.bleed":                  ("nmosHV",  100,   2,     10),

@@ -4,9 +4,10 @@
 
 # Design failures
 
-Each entry records a failure met while the design was built, its cause and the fix. Every figure
-here comes from a schematic simulation. "First sign-off" is the first full `signoff run` of the work
-tree on commit e8d27cf, and "scratch run" is a plain ngspice run outside the project's benches.
+Each entry records a failure met while the design was built, its cause and the fix. Figures come from
+schematic simulations unless the entry names the drawn or extracted detector. "First sign-off" is the
+first full `signoff run` of the work tree on commit e8d27cf, and "scratch run" is a plain ngspice run
+outside the project's benches.
 
 ## 1 Inline comments broke the HBT instances
 
@@ -189,7 +190,8 @@ edge of the strobe on their 0.5 mA tails, into the clock pair's base charge, the
 as much as the power row allows (188.87 mW at tt in the same run), the instant came to 3.0 ps at tt and 7.4 ps at ss_hot,
 and the shift to 5.5 and 13.0 ps (walk bench, extracted detector, CI run of commit 5f1bf83). A
 matching follower in the data path, ahead of gain2, would put gain2's Vce near 1.8 V, over the 1.5 V limit.
-The stretch row stays missed at ss_hot, with its three attempts in signoff/pending.
+The stretch row stayed missed at ss_hot until the drawing was balanced and the followers got resistor
+tails (entry 27).
 
 ## 21 Clock block's supply ramp at ff_cold
 
@@ -246,3 +248,25 @@ bench read 1.16 fF between sp and sn against 1 fF. The sp route to the pulse gat
 sn's, and the larger capacitor's VEE plate had sat 0.3 um from sn's link and made up for it by 0.36 fF.
 The first delay stage's two units were swapped, so that sp and sn now run equally far, and the pair reads
 0.12 fF (`signoff sim signoff/vernier.toml pairs --corner tt`, commit 0d4ec5c).
+
+## 27 Decision early after the mirrored drawing
+
+Once the strobe, clock and gain2 wiring was mirrored and shortened, and the master's strobe followers ran
+at 0.5 mA into rppd tails, the decision came early at every corner: A's threshold shift from 200 to 800 mV
+was -9.7 ps at tt, -9.9 ps at ss_cold, -8.8 ps at ss_hot and -7.3 ps at ff_cold (the walk bench's
+threshold searches, run by a scratch script on the extracted detector of commit 0d4ec5c). Before, the
+strobe had been late by the 30 fF of its unbalanced STP route and the drains of its 1 mA mirror tails.
+The follower current sets the strobe's delay, so it was lowered. At 0.25 mA into rppd the shift was -4.7,
+-2.6 and -3.7 ps (tt, ss_hot, ff_cold), and at 0.17 mA +0.7, +4.5 and +0.5 ps. Mirror tails from VBN at
+0.35 mA gave +0.5 ps at tt and +7.4 ps at ss_hot, because their current falls with Vbe/R at the hot
+corner while the rppd tail's falls only with VCC. The tails are rppd at 10.9 kohm, about 0.2 mA, and the
+walk bench puts the instant within 0.9 ps of the window's middle at every corner.
+
+## 28 Two drawings at once
+
+The first CI run with two layout faults (commit 8aa8770) failed its fault check: the build of
+b_tail_as_bleed stopped while the kit's PCell library loaded, on a missing
+`/tmp/via_stack_code_pre.py`. The library writes each preprocessed PCell module to one fixed name in the
+temporary folder and deletes it after loading, and the sign-off builds the two layout faults at the same
+time, so one build deleted the other's file. `layout/detector.py` now loads the library from a
+temporary folder of its own, and three drawings started together gave the same layout.
