@@ -11,9 +11,12 @@ from detector_bench import FULL_SWING, PS, figure, hold_dip_min, main, vernier  
 PERIOD = 1e-9 / 1.5
 OFFSETS = (-100.0, -10.0, -2.0, 2.0, 10.0, 100.0)
 
+# the nearest cases lie 2 ps from the threshold, so a 0.4 ps bracket places them well
+SEARCH_RESOLUTION = 0.4 * PS
+
 
 def measure(bench):
-    threshold = bench.threshold(period=PERIOD)
+    threshold = bench.threshold(period=PERIOD, resolution=SEARCH_RESOLUTION)
     figure("threshold_ps", threshold.value / PS)
 
     wrong = 0

@@ -8,9 +8,10 @@ import sys
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from detector_bench import PS, RESOLUTION, figure, main  # noqa: E402
 
-# A mismatch sample serves the offset row, whose 3 sigma of about 4 ps a 0.2 ps bracket
-# moves by well under 0.01 ps, and a nominal run the systematic offset within 1 ps.
-SAMPLE_RESOLUTION = 0.2 * PS
+# A mismatch sample serves the offset row, whose 3 sigma of about 4 ps a 0.4 ps bracket
+# moves by under 0.01 ps, one run a sample fewer than at 0.2 ps. A nominal run serves the
+# systematic offset within 1 ps.
+SAMPLE_RESOLUTION = 0.4 * PS
 
 
 def measure(bench):

@@ -144,8 +144,8 @@ are on the path.
 |------|-----|
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Verilator (through `ngspice vlnggen`) | the logic in d_cosim |
-| Icarus Verilog | the logic testbenches, the reset test and the model's sweep |
-| Yosys with read_slang, OpenSTA | the logic's power estimate |
+| Icarus Verilog | the logic testbenches, the reset test, the model's sweep and the gate-level run behind the logic's power |
+| Yosys with read_slang, OpenSTA | the logic's power estimate, from the activity of the gate-level run |
 | OpenROAD flow scripts in `$FLOW_HOME` | place and route of the logic (logic/flow/) |
 | KLayout's Python module in `$PYTHON_EXE` | the detector's layout and its picture |
 | Magic and netgen | extraction and LVS through `signoff` |
@@ -163,7 +163,7 @@ in SIGNOFF OPEN has every failing item on the list in `signoff/pending`.
 | File | Content |
 |------|---------|
 | `doc/datasheet.md` | the datasheet: characteristics at every corner, timing, layout, model |
-| `doc/design_review.rst` | review findings of the plan and of the first cut, with the bench or test that covers each |
+| `doc/design_review.rst` | review findings of the plan, the first cut and the drawn detector, with the bench, row or test that covers each |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/crossed_corners.md` | the front end at supply, temperature and passive corners that no locked corner holds |
 | `logic/README.md` | the beat logic: ports, parameters, latencies, testbenches and the OpenROAD flow |
