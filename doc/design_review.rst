@@ -388,7 +388,7 @@ whose part is not built yet names that part, which stands in ``signoff/pending``
    * - 48
      - Power stood at 188.87 mW of 190 at tt with the logic at OpenSTA's default activity.
      - medium
-     - the master strobe followers at 0.5 mA into resistors, the delay line at 0.15 mA a stage, the
+     - the master strobe followers at 0.2 mA into resistors, the delay line at 0.15 mA a stage, the
        bias branch at 1 mA; the logic's power from the activity of a gate-level run of one
        measurement.
      - row ``power_budget`` (175 mW at tt); levels bench ``i_vcc_*_ma`` for each cell at every corner

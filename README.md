@@ -48,54 +48,98 @@ edge of DONE.
 
 ## 3 Results
 
-The table below comes from the CI run of commit 5f1bf83 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-20). The last lines were SIGNOFF PASS for the drawn detector and SIGNOFF OPEN for the front end,
-whose one failing row, slack_slow, stands in `signoff/pending` with its attempts. The detector rows, the whole circuit and the planted faults run on
-the drawn detector, extracted with its wiring capacitance, and the model rows on the real-number model
-fitted in the same run. The bias cell, rfclk and the clock converter are schematics, which is why signoff
-labels every row "on the schematic". The datasheet (doc/datasheet.md) gives every figure at each corner,
-the detector's curves, the logic's flow, the layout and the model.
+The table below comes from the CI run of commit cd97231 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-20). Its last lines were SIGNOFF PASS for the drawn detector and SIGNOFF OPEN for the front end,
+whose one failing row, slack_slow, stands in `signoff/pending` with its attempts. The detector rows, the
+whole circuit and the planted faults run on the drawn detector, extracted with its wiring capacitance,
+and the model rows on the real-number model fitted in the same run. The bias cell, rfclk and the clock
+converter are schematics, which is why signoff labels every row "on the schematic". The datasheet
+(doc/datasheet.md) gives every figure at each corner, the detector's curves, the logic's flow, the layout
+and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Decision span: skew span around the detector's own threshold in which the latch misses full swing, 1 GHz | at most 2 | 0.1 | ps | tt | 0.1 | 0.1 | met on the schematic |
-| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | -4.149 | ps | tt, 3sigma of 30 samples | -4.149 | 4.0784 | met on the schematic |
-| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met on the schematic |
+| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | 3.6761 | ps | tt, 3sigma of 30 samples | -3.6176 | 3.6761 | met on the schematic |
+| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 212.38 | ps | ss_hot | 134.74 | 212.38 | met on the schematic |
 | Whole circuit at typical: counted interval minus skew / 9.9 ps | at least -1, at most 1 | 0.495 | counts | tt skew_ps=500 | -0.202 | 0.495 | met on the schematic |
 | Whole circuit at every corner, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | tt skew_ps=200 | -0.202 | -0.202 | met on the schematic |
-| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4799 | V | ff_cold skew_ps=200 | 1.3265 | 1.4799 | met on the schematic |
-| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 188.87 | mW | tt skew_ps=200 | 188.87 | 188.87 | met on the schematic |
-| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.101 | counts | tt | 0.101 | 0.101 | met on the schematic |
-| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | -0.0878 | ps | tt | -0.0878 | -0.0873 | met on the schematic |
+| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4374 | V | ff_cold skew_ps=200 | 1.321 | 1.4374 | met on the schematic |
+| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 162.61 | mW | tt skew_ps=200 | 162.61 | 162.61 | met on the schematic |
+| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.0807 | counts | tt | 0.0807 | 0.0807 | met on the schematic |
+| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | 0.0324 | ps | ff_cold | 0.0321 | 0.0324 | met on the schematic |
 | Self-checking bench of the logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, routed | at least 0 | -0.0196 | ns | tt | -0.0196 | -0.0196 | missed |
 | Worst setup or hold slack at the fast corner, routed | at least 0 | 0.1028 | ns | tt | 0.1028 | 0.1028 | met |
 | On-chip variation derate applied to both timing corners | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Routed with no violation: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 13.019 | ps | ss_hot | 3.7779 | 13.019 | missed on the schematic (stretch) |
+| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 3.8104 | ps | tt | 2.3405 | 3.8104 | met on the schematic (stretch) |
 | Speed: wrong decisions at 1.5 GHz inputs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.188 | ps | tt | 0.088 | 0.188 | met on the schematic |
+| Largest wiring capacitance difference between the two nets of a pair, extracted detector | at most 1 | 0.795 | fF | tt | 0.795 | 0.795 | met |
+| Wiring capacitance difference between AL and BL, extracted detector | at most 2 | 1.343 | fF | tt | 1.343 | 1.343 | met |
+| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.0681 | ps | tt | 0.0678 | 0.0681 | met on the schematic |
 | Threshold and offset benches simulate the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Decision-span bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Clock-to-Q bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole-circuit bench simulates the extracted detectors | at least 1 | 1 |  | tt skew_ps=200 | 1 | 1 | met on the schematic |
+| Decision instant after the window's middle: A's shift less the A path's term, over 1.5 | at least -1, at most 1 | -0.8386 | ps | tt | -0.8386 | 0.7911 | met on the schematic |
+| A path's own delay change from 200 to 800 mV, A's follower at its pins | at least -1.5, at most 1.5 | -0.979 | ps | ff_cold | -0.979 | -0.1406 | met on the schematic |
+| Threshold shift with A's swing from 200 to 800 mV, B at 400 mV | at most 3 | 2.0718 | ps | tt | 0.358 | 2.0718 | met on the schematic |
+| Threshold shift with B's swing from 200 to 800 mV, A at 400 mV | at most 3 | 2.9202 | ps | tt | 1.1984 | 2.9202 | met on the schematic |
+| Whole circuit, S1 at 800 mV and S2 at 200 mV, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | ss_hot s1_mv=800 s2_mv=200 skew_ps=200 | -0.202 | -0.202 | met on the schematic |
+| Power of both supplies and the logic's estimate at simulated activity, 1 GHz inputs | at most 175 | 162.61 | mW | tt skew_ps=200 | 162.61 | 162.61 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage over the whole run, 800 mV edges included | at most 1.45 | 1.4374 | V | ff_cold skew_ps=200 | 1.321 | 1.4374 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage in every static pad state, VCC-0.9 V to VCC-0.1 V and open | at most 1.45 | 1.3305 | V | ff_cold | 1.2243 | 1.3305 | met on the schematic |
+| sg13_lv stress while VDDL ramps after VCC: VDDL plus 0.3 V minus the largest voltage across a device | at least 0 | 0.2996 | V | ss_cold | 0.2996 | 0.3179 | met on the schematic |
 
-All four planted faults were caught: b_tail_as_bleed (systematic_offset), gain1_inputs_swapped (LVS of the
-drawn detector), err_not_reset (logic_reset) and b_tail_junction_typo (model_threshold). The run took
-27.6 minutes on 8 cores, 1650 s of them from build to sign-off, and 142 CPU minutes (140.9 user, 1.3
-system). Its longest whole run took 433 s (tt, 500 ps) on the loaded machine. The CI run of commit
-797ed50, which adds the rerun at 1 ps steps and the documents, gave the same rows and the same tables of
-the datasheet, in 24.4 minutes (1457 s from build to sign-off) and 126 CPU minutes (124.5 user, 1.1
-system), with its longest whole run at 404 s.
+All five planted faults were caught: b_tail_as_bleed (systematic_offset), gain1_inputs_swapped (LVS of the
+drawn detector), qn_link_column (pair_imbalance), err_not_reset (logic_reset) and b_tail_junction_typo
+(model_threshold). The run took 26.9 minutes on 8 cores, 1616 s of them from build to sign-off, and 150.7
+CPU minutes (148.7 user, 2.0 system), with `make crossed` running at low priority beside it. Its longest
+whole run took 431 CPU seconds (tt, 500 ps).
 
-Open items besides slack_slow are the stretch row amplitude_walk, missed at ss_hot after three attempts,
-and three budgets of the plan: the decision instant within 2 ps of the window's middle (7.41 ps at
-ss_hot), the strobe pulse of 200 to 400 ps (406.3 ps at ss_hot) and the forward-Vbc rules (0.4110 V
-during edges at ss_hot against 0.4 V, 0.3476 V static at ss_cold against 0.3 V). All stand in
-`signoff/pending`, and doc/crossed_corners.md has the corners that no locked corner holds. Outside CI, 30
-mismatch samples at ss_hot all reached a threshold, -5.46 to +5.38 ps at 3 sigma (doc/datasheet.md,
-section 11).
+Each bench printed the CPU time below in that run (`python3 doc/cpu.py`), for itself and its simulators.
+A planted fault reruns its row's bench on a copy at every corner. The whole run with unequal swings (5.7
+CPU minutes) is paid for by the mismatch samples and the speed bench, whose threshold searches now stop
+at 0.4 ps (5.4 and 1.0 CPU minutes fewer than in the CI run of commit 1f7b023).
+
+| Configuration | Bench | Runs | CPU (min) |
+|---|---|---|---|
+| vernier | whole | 7 | 34.6 |
+| vernier | threshold | 34 | 28.8 |
+| vernier | walk | 4 | 23.4 |
+| vernier | levels | 4 | 11.7 |
+| vernier | model | 4 | 9.2 |
+| vernier | speed | 4 | 5.2 |
+| vernier | span | 4 | 5.2 |
+| vernier | clkq | 4 | 5.0 |
+| vernier | flow | 1 | 2.1 |
+| vernier | logic | 1 | 0.5 |
+| vernier | pairs | 4 | 0.0 |
+| vernier | logic_reset | 1 | 0.0 |
+| vernier, fault b_tail_as_bleed | threshold | 4 | 4.4 |
+| vernier, fault b_tail_junction_typo | model | 4 | 11.7 |
+| vernier, fault err_not_reset | logic_reset | 1 | 0.0 |
+| vernier, fault qn_link_column | pairs | 4 | 0.0 |
+| detector | clkq | 4 | 6.4 |
+| all | | | 148.2 |
+
+Power is 162.61 mW at tt, within the 175 mW budget that leaves room for the offset trim and the drawn
+top's wiring, with the logic's 7.20 mW taken from the activity of a gate-level simulation. The largest Vce
+is 1.4374 V (ff_cold) over the whole run and 1.4115 V at the crossed corners, within the plan's 1.45 V.
+The decision instant lies within 0.84 ps of the window's middle at every corner, the A path's own term
+within 0.98 ps and each input's walk from 200 to 800 mV within 2.92 ps, so the stretch row
+amplitude_walk is met (3.81 ps at most).
+
+With S1 at 800 mV and S2 at 200 mV the whole circuit counts 200 ps right at ss_hot, a row of this
+project. Outside CI, `make unequal` counted the same pairing at tt one short (N = 19, -1.202 count) and
+the reverse pairing at tt and ss_hot one long (N = 21, +0.798 count). Each detector's threshold drops by
+0.6 to 3.8 ps whenever its inputs swing unequally, a term that the decision instant does not take out
+and whose cause is only partly known (datasheet section 5). It stands in `signoff/pending` with the
+plan's forward-Vbc rules (0.4192 V during edges against 0.4 V, 0.3510 V static against 0.3 V), and with
+the parts of the plan not built yet: the drawn front end, the offset trim, and the logic's closure and
+modes. doc/crossed_corners.md has the corners that no locked corner holds.
 
 ## 4 Layout
 

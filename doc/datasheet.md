@@ -91,89 +91,147 @@ The corners of the sign-off are named by their purpose.
 
 ## 5 Electrical characteristics
 
-The figures in this section come from the CI run of commit 5f1bf83 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-20, 27.6 minutes on 8 cores and 142 CPU minutes). The CI run of commit 797ed50 gave
-the same rows and tables. Every detector row and the whole
+The figures in this section come from the CI run of commit cd97231 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-20, 26.9 minutes on 8 cores and 150.7 CPU minutes). Every detector row and the whole
 circuit run on the drawn detector, extracted with its wiring capacitance. The bias cell, rfclk and the
-clock converter are schematics, which is why the sign-off labels every row "on the schematic".
-The model rows come from the real-number model, whose parameters the same run fitted to block
-simulations at each corner. The power row includes 6.89 mW of the logic, an estimate by OpenSTA
-on a Yosys synthesis with the typical Liberty, because the logic runs in d_cosim and draws no supply
+clock converter are schematics, which is why the sign-off labels every row "on the schematic". The model
+rows come from the real-number model, whose parameters the same run fitted to block simulations at each
+corner. The power rows include 7.20 mW of the logic, an estimate by OpenSTA on a Yosys synthesis with the
+typical Liberty, from the switching activity of a gate-level simulation of one 200 ps measurement in
+Icarus (6.89 mW at OpenSTA's default activity), because the logic runs in d_cosim and draws no supply
 current there.
 
-The sign-off of the front end held the rows of the specification as below.
+The sign-off of the front end held the rows of the specification and of the project as below. The only
+row missed is slack_slow, which stands open in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Decision span: skew span around the detector's own threshold in which the latch misses full swing, 1 GHz | at most 2 | 0.1 | ps | tt | 0.1 | 0.1 | met on the schematic |
-| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | -4.149 | ps | tt, 3sigma of 30 samples | -4.149 | 4.0784 | met on the schematic |
-| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met on the schematic |
+| Offset before trim: zero-skew threshold, mean -/+ 3 sigma of fixed-seed mismatch samples | at least -8, at most 8 | 3.6761 | ps | tt, 3sigma of 30 samples | -3.6176 | 3.6761 | met on the schematic |
+| Clock-to-Q: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 212.38 | ps | ss_hot | 134.74 | 212.38 | met on the schematic |
 | Whole circuit at typical: counted interval minus skew / 9.9 ps | at least -1, at most 1 | 0.495 | counts | tt skew_ps=500 | -0.202 | 0.495 | met on the schematic |
 | Whole circuit at every corner, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | tt skew_ps=200 | -0.202 | -0.202 | met on the schematic |
-| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4799 | V | ff_cold skew_ps=200 | 1.3265 | 1.4799 | met on the schematic |
-| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 188.87 | mW | tt skew_ps=200 | 188.87 | 188.87 | met on the schematic |
-| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.101 | counts | tt | 0.101 | 0.101 | met on the schematic |
-| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | -0.0878 | ps | tt | -0.0878 | -0.0873 | met on the schematic |
+| Device stress: largest npn13G2 collector-emitter voltage over the whole run | at most 1.5 | 1.4374 | V | ff_cold skew_ps=200 | 1.321 | 1.4374 | met on the schematic |
+| Power of the CML and logic supplies together, 1 GHz inputs | at most 190 | 162.61 | mW | tt skew_ps=200 | 162.61 | 162.61 | met on the schematic |
+| Linearity on the model: largest \|INL\| over 0 to 900 ps, skew in 1 ps steps | at most 0.3 | 0.0807 | counts | tt | 0.0807 | 0.0807 | met on the schematic |
+| Model's zero-skew threshold minus the extracted transistors' | at least -1, at most 1 | 0.0324 | ps | ff_cold | 0.0321 | 0.0324 | met on the schematic |
 | Self-checking bench of the logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, routed | at least 0 | -0.0196 | ns | tt | -0.0196 | -0.0196 | missed |
 | Worst setup or hold slack at the fast corner, routed | at least 0 | 0.1028 | ns | tt | 0.1028 | 0.1028 | met |
 | On-chip variation derate applied to both timing corners | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Routed with no violation: detailed-route and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 13.019 | ps | ss_hot | 3.7779 | 13.019 | missed on the schematic (stretch) |
+| Amplitude walk: threshold shift for input swings from 200 to 800 mV | at most 10 | 3.8104 | ps | tt | 2.3405 | 3.8104 | met on the schematic (stretch) |
 | Speed: wrong decisions at 1.5 GHz inputs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic (stretch) |
-| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.188 | ps | tt | 0.088 | 0.188 | met on the schematic |
+| Largest wiring capacitance difference between the two nets of a pair, extracted detector | at most 1 | 0.795 | fF | tt | 0.795 | 0.795 | met |
+| Wiring capacitance difference between AL and BL, extracted detector | at most 2 | 1.343 | fF | tt | 1.343 | 1.343 | met |
+| Systematic offset: zero-skew threshold of the nominal extracted detector | at least -1, at most 1 | 0.0681 | ps | tt | 0.0678 | 0.0681 | met on the schematic |
 | Threshold and offset benches simulate the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Decision-span bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Clock-to-Q bench simulates the extracted detector | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole-circuit bench simulates the extracted detectors | at least 1 | 1 |  | tt skew_ps=200 | 1 | 1 | met on the schematic |
+| Decision instant after the window's middle: A's shift less the A path's term, over 1.5 | at least -1, at most 1 | -0.8386 | ps | tt | -0.8386 | 0.7911 | met on the schematic |
+| A path's own delay change from 200 to 800 mV, A's follower at its pins | at least -1.5, at most 1.5 | -0.979 | ps | ff_cold | -0.979 | -0.1406 | met on the schematic |
+| Threshold shift with A's swing from 200 to 800 mV, B at 400 mV | at most 3 | 2.0718 | ps | tt | 0.358 | 2.0718 | met on the schematic |
+| Threshold shift with B's swing from 200 to 800 mV, A at 400 mV | at most 3 | 2.9202 | ps | tt | 1.1984 | 2.9202 | met on the schematic |
+| Whole circuit, S1 at 800 mV and S2 at 200 mV, 200 ps: counted interval minus skew / 9.9 ps | at least -1, at most 1 | -0.202 | counts | ss_hot s1_mv=800 s2_mv=200 skew_ps=200 | -0.202 | -0.202 | met on the schematic |
+| Power of both supplies and the logic's estimate at simulated activity, 1 GHz inputs | at most 175 | 162.61 | mW | tt skew_ps=200 | 162.61 | 162.61 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage over the whole run, 800 mV edges included | at most 1.45 | 1.4374 | V | ff_cold skew_ps=200 | 1.321 | 1.4374 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage in every static pad state, VCC-0.9 V to VCC-0.1 V and open | at most 1.45 | 1.3305 | V | ff_cold | 1.2243 | 1.3305 | met on the schematic |
+| sg13_lv stress while VDDL ramps after VCC: VDDL plus 0.3 V minus the largest voltage across a device | at least 0 | 0.2996 | V | ss_cold | 0.2996 | 0.3179 | met on the schematic |
 
-The drawn detector's own sign-off held the rows below, with zero DRC errors and an LVS match.
+The drawn detector's own sign-off held the row below, with zero DRC errors and an LVS match.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Clock-to-Q of the drawn detector, extracted: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 209.95 | ps | ss_hot | 129.9 | 209.95 | met |
+| Clock-to-Q of the drawn detector, extracted: strobing input edge to latch output crossing, 1 GHz inputs | at most 400 | 212.38 | ps | ss_hot | 134.74 | 212.38 | met |
 
 The figures of the same run at each corner are listed below. The tables are printed by `doc/tables.py`
-from the run's folder.
+from the run's folder. The decision instant is what remains of A's threshold shift once the A path's own
+term, the change of A's follower delay between 200 and 800 mV, is taken out, divided by 1.5. The master
+clock pair crosses before that instant, because the master keeps tracking until its clock follower has
+slewed the far side of the pair down, and the crossing is listed for reference.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Threshold, nominal (ps) | 0.1880 | 0.0880 | 0.1875 | 0.0880 | threshold |
+| Threshold, nominal (ps) | 0.0681 | 0.0681 | 0.0681 | 0.0678 | threshold |
 | Decision span (ps) | 0.1000 | 0.1000 | 0.1000 | 0.1000 | span |
-| Noise-limited span, estimate from .noise (ps) | 0.2308 | 0.2171 | 0.2551 | 0.2276 | span |
-| Gain at the decision instant (V/V) | 25.42 | 27.17 | 17.75 | 30.21 | span |
-| Strobe pulse width (ps) | 327.1 | 370.9 | 406.3 | 269.0 | span |
-| Least abs(QP-QN) over a held cycle (V) | 0.1956 | 0.1994 | 0.2014 | 0.1911 | span |
-| Clock-to-Q, largest of four cases (ps) | 159.85 | 175.84 | 209.95 | 129.90 | clkq |
-| Decision instant after the window's middle, A (ps) | 2.98 | 2.58 | 7.41 | 2.18 | walk |
-| Decision instant after the window's middle, B (ps) | 1.66 | 1.29 | 7.32 | 1.56 | walk |
-| Threshold shift, 200 to 800 mV (ps, stretch) | 5.50 | 5.42 | 13.02 | 3.78 | walk |
+| Noise-limited span, estimate from .noise (ps) | 0.2297 | 0.2161 | 0.2533 | 0.2264 | span |
+| Gain at the decision instant (V/V) | 26.19 | 27.95 | 18.10 | 31.03 | span |
+| Strobe pulse width (ps) | 317.5 | 354.7 | 394.7 | 264.3 | span |
+| Least abs(QP-QN) over a held cycle (V) | 0.2066 | 0.2104 | 0.2077 | 0.2026 | span |
+| Clock-to-Q, largest of four cases (ps) | 163.99 | 179.55 | 212.38 | 134.74 | clkq |
+| Decision instant after the window's middle (ps) | -0.84 | 0.79 | -0.19 | -0.41 | walk |
+| A path's own delay change, 200 to 800 mV (ps) | -0.81 | -0.83 | -0.14 | -0.98 | walk |
+| Threshold shift with A's swing, 200 to 800 mV (ps) | 2.07 | 0.36 | 0.43 | 1.59 | walk |
+| Threshold shift with B's swing, 200 to 800 mV (ps) | 2.92 | 1.29 | 1.20 | 1.72 | walk |
+| Threshold shift, all five searches (ps, stretch) | 3.81 | 2.98 | 3.37 | 2.34 | walk |
+| Master clock crossing after the window's middle (ps) | -6.58 | -6.28 | -10.73 | -4.39 | walk |
 | Wrong decisions at 1.5 GHz (stretch) | 0 | 0 | 0 | 0 | speed |
 | Count N at 200 ps | 20 | 20 | 20 | 20 | whole |
 | Count error at 200 ps (counts) | -0.202 | -0.202 | -0.202 | -0.202 | whole |
-| D1, D2 change after CLK rise, least (period) | 0.605 | 0.618 | 0.629 | 0.587 | whole |
-| D1, D2 change after CLK rise, most (period) | 0.605 | 0.619 | 0.630 | 0.588 | whole |
-| Largest Vce over the run (V) | 1.4356 | 1.4437 | 1.3265 | 1.4799 | whole |
-| Largest forward Vbc over the run (V) | 0.3924 | 0.4028 | 0.4110 | 0.3813 | whole |
-| Power of VCC (mW) | 181.14 | 162.89 | 119.29 | 243.65 | whole |
-| Power of VDDL (mW) | 0.85 | 0.61 | 0.51 | 1.56 | whole |
-| Model threshold (ps) | 0.0732 | 0.0635 | 0.0732 | 0.0732 | model |
-| Model threshold minus extracted (ps) | -0.0878 | -0.0875 | -0.0873 | -0.0877 | model |
-| INL of the model, 0 to 900 ps (counts) | 0.101 | 0.101 | 0.101 | 0.101 | model |
+| D1, D2 change after CLK rise, least (period) | 0.608 | 0.621 | 0.630 | 0.592 | whole |
+| D1, D2 change after CLK rise, most (period) | 0.609 | 0.622 | 0.632 | 0.592 | whole |
+| Largest Vce over the run (V) | 1.3957 | 1.4035 | 1.3210 | 1.4374 | whole |
+| Largest forward Vbc over the run (V) | 0.4041 | 0.4192 | 0.4157 | 0.3885 | whole |
+| Power of VCC (mW) | 154.57 | 138.18 | 97.08 | 210.26 | whole |
+| Power of VDDL (mW) | 0.84 | 0.61 | 0.49 | 1.56 | whole |
+| Power with the logic's estimate (mW) | 162.61 | 145.99 | 104.77 | 219.02 | whole |
+| Largest Vce, static pad states (V) | 1.2919 | 1.3116 | 1.2243 | 1.3305 | levels |
+| sg13_lv stress margin while VDDL ramps (V) | 0.2997 | 0.2996 | 0.2999 | 0.3179 | levels |
+| Model threshold (ps) | 0.0244 | 0.0244 | 0.0342 | 0.0244 | model |
+| Model threshold minus extracted (ps) | 0.0323 | 0.0322 | 0.0321 | 0.0324 | model |
+| INL of the model, 0 to 900 ps (counts) | 0.081 | 0.081 | 0.081 | 0.081 | model |
 
 The decision span reads 0.1 ps, the resolution of the threshold search, at every corner, because the
 latch reaches full swing at both ends of the final bracket. Section 6 resolves it further, and the
 noise-limited estimate is the practical figure.
+
+The VCC current of each cell at its operating point, with the pads split at 400 mV, comes from the levels
+bench of the same run. The front end draws three detectors, rfclk, the clock converter and the bias
+cell, less the pad-bias current of two detectors, which the bias cell's VMID sink carries.
+
+| VCC current (mA) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lvc | 2.28 | 2.26 | 1.64 | 2.81 |
+| gain1 | 1.01 | 1.00 | 0.73 | 1.25 |
+| gain2 | 1.24 | 1.23 | 0.90 | 1.53 |
+| strobe | 6.02 | 5.95 | 4.34 | 7.43 |
+| latch | 2.68 | 2.56 | 1.97 | 3.31 |
+| cml2cmos | 0.81 | 0.81 | 0.59 | 1.00 |
+| detector | 14.05 | 13.81 | 10.16 | 17.34 |
+| rfclk | 3.29 | 3.26 | 2.37 | 4.07 |
+| cml2cmos of the clock | 0.81 | 0.81 | 0.59 | 1.00 |
+| bias | 1.30 | 1.30 | 0.98 | 1.57 |
+| front end, three detectors | 47.51 | 46.75 | 34.38 | 58.62 |
+
+With unequal swings of S1 and S2 the whole circuit counted the intervals below at 200 ps, RF at 400 mV.
+The first line is the sign-off's row count_unequal_swings, the others come from `make unequal` on commit
+1f7b023, whose cells, layout and whole bench are those of cd97231.
+
+| S1 | S2 | Corner | N | Count error | Run |
+|----|----|--------|---|-------------|-----|
+| 800 mV | 200 mV | ss_hot | 20 | -0.202 | CI run, row count_unequal_swings |
+| 800 mV | 200 mV | tt | 19 | -1.202, missed | make unequal |
+| 200 mV | 800 mV | tt | 21 | +0.798 | make unequal |
+| 200 mV | 800 mV | ss_hot | 21 | +0.798 | make unequal |
+
+Three of the four pairings move the count by one from the equal-swing count of 20. Each detector's
+threshold drops by 0.6 to 3.8 ps whenever its two inputs swing unequally, whichever input is the larger
+(threshold figures of the walk bench against the one at 400 mV, every corner), and at 200 ps the start
+phase of the whole bench leaves D2 0.3 step and D1 0.1 step from the next count. The decision instant
+cannot take out such a common term. Part of it lies in A's follower, whose delay is longest at 400 mV at
+every corner (4.59 ps against 3.58 ps at 200 mV and 4.40 ps at 800 mV at tt), and the rest is not yet
+explained. The miss at tt stands in `signoff/pending`.
 
 ## 6 Detector curves
 
 The held output and the clock-to-Q of the extracted detector at tt are plotted below against the skew's
 distance from the threshold. Each point is a decision that changes the output: below the threshold after
 two decisions of 1, as in operation, and above the threshold after two decisions of 0, each side measured
-from its own threshold. The two thresholds differ by 0.011 ps, the detector's hysteresis referred
+from its own threshold. The two thresholds differ by 0.010 ps, the detector's hysteresis referred
 to the pads. In a noiseless transient the output reaches full swing within 0.0015 ps of the
-threshold, and the clock-to-Q stays within 157.1 to 160.2 ps, because the slave passes only once the master
+threshold, and the clock-to-Q stays within 159.9 to 164.4 ps, because the slave passes only once the master
 has regenerated. The noise of the gain chain sets the practical span, about 0.23 ps at tt by the
 estimate from .noise in section 5.
 
@@ -181,7 +239,7 @@ estimate from .noise in section 5.
 
 ![clock-to-Q against skew](clock_to_q.png)
 
-The curves come from `make plots` at commit 5f1bf83, which runs the curves bench (`benches/curves.py`)
+The curves come from `make plots` at commit cd97231, which runs the curves bench (`benches/curves.py`)
 and the model bench at tt.
 
 ## 7 Timing
@@ -191,13 +249,15 @@ each step and the worst corner.
 
 | Step | tt | Worst corner | Bound |
 |------|----|--------------|-------|
-| pads to latch input, A and B paths (model fit) | 37.65 and 37.17 ps | | |
-| decision instant after B's crossing (model fit) | 44.44 ps | | |
-| decision instant after the window's middle, A's and B's swing | 2.98 and 1.66 ps | 7.41 ps, ss_hot | 2 ps (plan), missed |
-| strobe pulse width | 327.1 ps | 406.3 ps, ss_hot | 200 to 400 ps (plan), missed at ss_hot |
-| strobing edge to the latch output crossing | 159.85 ps | 209.95 ps, ss_hot | 400 ps (specification) |
-| B's crossing to D, full input (model fit) | 318.9 ps | | |
-| D1, D2 change after CLK's rising edge | 0.605 to 0.605 of the period | 0.587 to 0.630 over the corners | 0.25 to 0.75 (plan) |
+| pads to latch input, A and B paths (model fit) | 35.51 and 35.24 ps | | |
+| decision instant after B's crossing (model fit) | 39.00 ps | | |
+| decision instant after the window's middle | -0.84 ps | 0.79 ps, ss_cold | 1 ps (plan), met |
+| A path's own delay change, 200 to 800 mV | -0.81 ps | -0.98 ps, ff_cold | 1.5 ps (plan), met |
+| threshold shift, A's and B's swing from 200 to 800 mV | 2.07 and 2.92 ps | 2.92 ps, tt | 3 ps (plan), met |
+| strobe pulse width | 317.5 ps | 394.7 ps, ss_hot | 200 to 400 ps (plan), met |
+| strobing edge to the latch output crossing | 163.99 ps | 212.38 ps, ss_hot | 400 ps (specification) |
+| B's crossing to D, full input (model fit) | 319.8 ps | | |
+| D1, D2 change after CLK's rising edge | 0.608 to 0.609 of the period | 0.592 to 0.632 over the corners | 0.25 to 0.75 (plan) |
 
 The logic's latencies are counted in CLK edges and hold for its default parameters.
 
@@ -218,8 +278,10 @@ RST_N clears every register without a clock and leaves N, POL, DONE and ERR at z
 The logic is synthesisable SystemVerilog in logic/ (logic/README.md). It is placed and routed by the
 stock OpenROAD flow of the PDK's sg13g2_stdcell library (`logic/flow/flow.sh`), with both the slow
 (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty and a 5 % derate at each. D1 and D2 are constrained
-to change between 0.587 and 0.629 of the period after CLK, the window of the whole-circuit bench over the
-four corners. The flow's figures in the same CI run are below.
+to change between 0.587 and 0.629 of the period after CLK, the window of the whole-circuit bench of the
+earlier front end. The present one changes them between 0.592 and 0.632 of the period, 3 ps later at
+most, which the logic's next step takes into its constraints. The flow's figures in the same CI run are
+below.
 
 | Figure | Value |
 |--------|-------|
@@ -252,57 +314,57 @@ The placement is as follows:
   common-centroid quads with a dummy at each end, and the dummy mirrors the replica. The two loads of each
   quad sit side by side.
 - gain2: a common-centroid quad (A B B A) with a dummy at each end.
-- Strobe: the delay line is on the axis with its loads in the order of its collectors. In each gate the
+- Strobe: the delay line is on the axis with its loads in the order of its collectors, and its first
+  stage's two units are swapped, so that sp and sn run equally far to the pulse gate. In each gate the
   p side's two collectors sit side by side and the n side's one collector further out, which evens out
   the two routes to the latch.
 - Latch: the slave is mirrored about the axis. The master sits left of it with the collectors of its two
   outputs interdigitated and its inputs side by side. The four strobe followers sit right of the slave,
-  below the strobe gates, and each follower's tail lies between the follower and the clock unit that it
-  drives.
+  below the strobe gates. Each master follower's rppd tail and each slave follower's tail lie between the
+  follower and the clock unit that it drives.
 
 The drawn detector's figures are listed below.
 
 | Figure | Value |
 |--------|-------|
-| area | 114,270 um2 |
-| wiring capacitance, extracted | 2,920 fF |
+| area | 115,660 um2 |
+| wiring capacitance, extracted | 2,748 fF |
 | DRC errors | 0 |
 | LVS | match |
-| threshold at tt, schematic | -0.0501 ps |
-| threshold at tt, extracted | 0.1880 ps |
+| threshold at tt, schematic | -0.0502 ps |
+| threshold at tt, extracted | 0.0681 ps |
 
-The schematic threshold comes from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0
---schematic` at commit 5f1bf83. The extracted one comes from the CI run of commit 797ed50, which was made
-on the drawing before its pairs were balanced. Area, DRC and LVS come from `signoff run
-signoff/detector.toml --only drc,lvs` on the present drawing.
+Area, DRC, LVS and the extracted threshold come from the CI run of commit cd97231, and the wiring
+capacitance from its extracted netlist. The schematic threshold comes from `signoff sim
+signoff/vernier.toml threshold --corner tt --samples 0 --schematic` on commit 1f7b023, whose cells are
+those of cd97231.
 
-The wiring capacitance of each pair's two nets is listed below, as extracted by `make layout
-build/extracted/detector_merged.spice` and printed by `signoff sim signoff/vernier.toml pairs --corner tt`.
-Each figure sums every capacitor on the net, coupling to the other net of the pair included.
+The wiring capacitance of each pair's two nets is listed below, as printed by the pairs bench in the same
+CI run. Each figure sums every capacitor on the net, coupling to the other net of the pair included.
 
 | Pair | P (fF) | N (fF) | P - N (fF) |
 |------|--------|--------|------------|
-| STP, STN | 19.53 | 18.82 | +0.71 |
-| SKP, SKN | 20.14 | 19.48 | +0.65 |
-| g1p, g1n | 36.44 | 35.89 | +0.55 |
-| g2p, g2n | 20.27 | 20.21 | +0.05 |
-| ckpl, ckpn | 28.76 | 28.70 | +0.06 |
-| QP, QN | 17.06 | 16.52 | +0.54 |
-| sp, sn | 30.03 | 29.31 | +0.72 |
-| d1p, d1n | 28.34 | 28.01 | +0.33 |
-| d2p, d2n | 15.87 | 16.37 | -0.50 |
-| d3p, d3n | 12.96 | 12.35 | +0.61 |
-| d4p, d4n | 20.73 | 21.10 | -0.37 |
-| lp, ln | 30.00 | 29.35 | +0.65 |
-| kp, kn | 43.57 | 43.68 | -0.12 |
+| STP, STN | 19.52 | 18.82 | +0.70 |
+| SKP, SKN | 20.14 | 19.48 | +0.66 |
+| g1p, g1n | 36.05 | 35.26 | +0.79 |
+| g2p, g2n | 20.27 | 20.21 | +0.06 |
+| ckpl, ckpn | 13.52 | 13.48 | +0.04 |
+| QP, QN | 17.19 | 16.64 | +0.55 |
+| sp, sn | 29.37 | 29.49 | -0.12 |
+| d1p, d1n | 26.54 | 27.10 | -0.56 |
+| d2p, d2n | 14.45 | 14.85 | -0.40 |
+| d3p, d3n | 11.54 | 10.94 | +0.60 |
+| d4p, d4n | 19.54 | 19.65 | -0.11 |
+| lp, ln | 29.96 | 29.33 | +0.63 |
+| kp, kn | 43.54 | 43.66 | -0.12 |
 | mp, mn | 18.25 | 18.67 | -0.42 |
-| skpl, skpn | 15.65 | 15.68 | -0.03 |
+| skpl, skpn | 16.15 | 16.18 | -0.03 |
 | AL, BL | 49.77 | 48.43 | +1.34 |
 
 The rows pair_imbalance (at most 1 fF over the first fifteen pairs) and al_bl_imbalance (at most 2 fF)
 hold these figures. The strobe, clock and gain2 nets also carry less wiring than in the drawing of
 commit 1c54c54, extracted the same way: STP 19.5 fF against 29.4 fF, SKP 20.1 fF against 29.3 fF, ckpn
-28.7 fF against 33.5 fF and g2n 20.2 fF against 32.9 fF.
+13.5 fF against 33.5 fF and g2n 20.2 fF against 32.9 fF.
 
 ![drawn detector](detector_layout.png)
 
@@ -321,31 +383,31 @@ reproduces the block runs it came from. The parameters of the same CI run are be
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| A path delay (ps) | 37.65 | 39.77 | 55.08 | 28.85 |
-| B path delay (ps) | 37.17 | 39.36 | 54.53 | 28.41 |
-| decision instant after B (ps) | 44.44 | 47.35 | 62.82 | 34.73 |
-| gain, pads to latch input (V/V) | 29.04 | 31.46 | 20.61 | 33.37 |
-| offset at the pads (mV) | 1.639 | 1.385 | 1.879 | 1.474 |
-| latch input swing (V) | 0.315 | 0.325 | 0.325 | 0.307 |
-| latch offset (mV) | 0.099 | 0.096 | -0.038 | 0.195 |
-| latch hysteresis (mV) | 0.080 | 0.081 | 0.137 | 0.073 |
-| regeneration time constant (ps) | 5.11 | 5.87 | 8.32 | 3.61 |
-| B to Q, full input (ps) | 318.9 | 385.0 | 449.7 | 245.1 |
-| RF fall to CLK rise (ps) | 199.2 | 241.2 | 295.3 | 148.5 |
-| timing noise, estimate from .noise (ps) | 0.0369 | 0.0361 | 0.0439 | 0.0343 |
+| A path delay (ps) | 35.51 | 37.59 | 52.15 | 27.14 |
+| B path delay (ps) | 35.24 | 37.35 | 51.75 | 26.94 |
+| decision instant after B (ps) | 39.00 | 42.17 | 54.78 | 30.51 |
+| gain, pads to latch input (V/V) | 29.67 | 31.98 | 20.67 | 34.41 |
+| offset at the pads (mV) | 0.948 | 0.859 | 1.462 | 0.679 |
+| latch input swing (V) | 0.318 | 0.327 | 0.323 | 0.310 |
+| latch offset (mV) | 0.111 | 0.122 | 0.088 | 0.124 |
+| latch hysteresis (mV) | 0.056 | 0.056 | 0.085 | 0.056 |
+| regeneration time constant (ps) | 5.41 | 6.27 | 8.65 | 3.82 |
+| B to Q, full input (ps) | 319.8 | 384.7 | 450.5 | 246.6 |
+| RF fall to CLK rise (ps) | 198.2 | 239.7 | 293.2 | 147.9 |
+| timing noise, estimate from .noise (ps) | 0.0379 | 0.0372 | 0.0462 | 0.0349 |
 
 Three model detectors with the real logic count every skew from 0 to 900 ps in 1 ps steps. The model's
 threshold is predicted from the fitted parameters by its own search and compared with the threshold of
-the extracted detector found in the same run. Both agree within 0.09 ps at every corner, and the
-largest INL is 0.101 count, most of which is the 1 ps step of the sweep against the 9.90 ps count.
+the extracted detector found in the same run. Both agree within 0.04 ps at every corner, and the
+largest INL is 0.081 count, most of which is the 1 ps step of the sweep against the 9.90 ps count.
 
 ![count against interval](count.png)
 
 ![INL against interval](inl.png)
 
-The model hides no regeneration behind the slave, so for inputs of a few millivolts it puts Q 16 to 50 ps
-later than the block runs, which the model bench's journal of the same run lists. It takes one clock-to-Q
-for both edges of Q, which differ by up to 22 ps at ss_cold. Neither moves a count, because the logic
+The model hides no regeneration behind the slave, so for inputs of a few millivolts it puts Q later than
+the transistors do. It takes one clock-to-Q for both edges of Q, which differ by up to 21.8 ps at ss_cold
+in the block runs (the model bench's journal of the same run). Neither moves a count, because the logic
 samples D near the middle of the CLK period.
 
 ## 11 Open items and runs not made
@@ -355,17 +417,16 @@ The items below are open, each with its reason in `signoff/pending`.
 | Item | Figure | Bound | Status |
 |------|--------|-------|--------|
 | slack_slow | -0.0196 ns | 0 ns or more | missed after five attempts |
-| amplitude_walk (stretch) | 13.02 ps at ss_hot | 10 ps | missed at ss_hot after three attempts |
-| decision instant, plan | 7.41 ps at ss_hot | 2 ps | missed at every corner |
-| strobe pulse width, plan | 406.3 ps at ss_hot | 200 to 400 ps | missed at ss_hot |
-| forward Vbc during edges, plan | 0.4110 V at ss_hot | 0.4 V | exceeded at ss_cold and ss_hot |
-| static forward Vbc, plan | 0.3476 V at ss_cold | 0.3 V | exceeded at every corner |
+| whole circuit, S1 at 800 mV and S2 at 200 mV, tt | -1.202 count | -1 to +1 count | missed (make unequal) |
+| forward Vbc during edges, plan | 0.4192 V at ss_cold | 0.4 V | exceeded at tt, ss_cold and ss_hot |
+| static forward Vbc, plan | 0.3510 V at ss_cold | 0.3 V | exceeded at every corner |
+| drawn front end, offset trim, logic closure and modes | | | not built yet |
 
 The crossed supply and temperature corners (doc/crossed_corners.md) were run with the clkq, levels and
-whole benches only, outside CI. Mismatch samples were run at tt in CI (30 seeds) and at ss_hot once
-outside CI (`signoff sim signoff/vernier.toml threshold --corner ss_hot`, on the tree of the final commit
-before its CI run). There all 30 samples reached a threshold, from -4.34 to +3.16 ps with 1.81 ps sigma,
-which is -5.46 to +5.38 ps at 3 sigma about the mean, and sample 16 needed one run repeated at 1 ps
-steps. The whole circuit was run at 200 ps at every corner and at 50, 200 and 500 ps at tt, not over
-the whole range on transistors, which the model covers. The out-phase mode, averaging over several beats,
-the register interface, a trimmed input offset and a one-shot trigger path are not part of this design.
+whole benches only, outside CI. Mismatch samples were run at tt in CI (30 seeds). A 30-sample run at
+ss_hot outside CI was made on the earlier front end of commit 1c54c54 (all 30 samples reached a
+threshold, -5.46 to +5.38 ps at 3 sigma) and not repeated for this one. The whole circuit was run at 200
+ps at every corner and at 50, 200 and 500 ps at tt with equal swings, and at 200 ps with unequal swings
+of S1 and S2 at tt and ss_hot, not over the whole range on transistors, which the model covers. The
+out-phase mode, averaging over several beats, the register interface, a trimmed input offset and a
+one-shot trigger path are not part of this design.
