@@ -117,7 +117,8 @@ def measure_crossing(bench, nominal):
 
     The master keeps tracking after this crossing, while its clock follower slews the
     far side of the clock pair down, so the crossing leads the instant that the walk
-    shows (by about 9 ps on the extracted detector at tt), and is printed beside it.
+    shows (by 4 to 11 ps on the extracted detector over the corners), and is printed
+    beside it.
     """
     clock = CLOCK_EXTRACTED if bench.extracted else CLOCK
     runs = [bench.run(vernier(skew), probes=LATCH + PULSE + GAIN + clock,
@@ -145,7 +146,8 @@ def measure_crossing(bench, nominal):
 # ------------------------------------------------------------------------------
 
 def measure(bench):
-    nominal = bench.threshold(resolution=RESOLUTION, label="A 400 mV", probes=LATCH + PULSE + (FOLLOWER,))
+    nominal = bench.threshold(resolution=RESOLUTION, label="A 400 mV",
+                              probes=LATCH + PULSE + (FOLLOWER,))
     thresholds = {("a", SWING): nominal.value}
     figure("threshold_400mv_ps", nominal.value / PS)
     figure("a_follower_delay_400mv_ps", search_delay(nominal) / PS)

@@ -331,13 +331,26 @@ The drawn detector's figures are listed below.
 | wiring capacitance, extracted | 2,748 fF |
 | DRC errors | 0 |
 | LVS | match |
-| threshold at tt, schematic | -0.0502 ps |
-| threshold at tt, extracted | 0.0681 ps |
 
-Area, DRC, LVS and the extracted threshold come from the CI run of commit cd97231, and the wiring
-capacitance from its extracted netlist. The schematic threshold comes from `signoff sim
-signoff/vernier.toml threshold --corner tt --samples 0 --schematic` on commit 1f7b023, whose cells are
-those of cd97231.
+Area, DRC and LVS come from the CI run of commit cd97231, and the wiring capacitance from its extracted
+netlist. The schematic and the extracted detector compare at tt as below. The extracted column comes from
+the same CI run, the schematic one from `signoff sim signoff/vernier.toml walk clkq span --corner tt
+--schematic` on commit cd97231 and from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0
+--schematic` on commit 1f7b023, whose cells are those of cd97231. The wiring slows the strobe path and the data path alike, so
+the decision instant stays within 1 ps of the window's middle in both, while the clock-to-Q and the
+strobe pulse grow.
+
+| Figure at tt | Schematic | Extracted |
+|--------------|-----------|-----------|
+| threshold (ps) | -0.0502 | 0.0681 |
+| decision instant after the window's middle (ps) | -0.94 | -0.84 |
+| A path's own delay change (ps) | -0.94 | -0.81 |
+| threshold shift, A's and B's swing (ps) | 2.35 and 1.34 | 2.07 and 2.92 |
+| master clock crossing after the window's middle (ps) | -2.47 | -6.58 |
+| gain at the decision instant (V/V) | 31.09 | 26.19 |
+| noise-limited span, estimate from .noise (ps) | 0.2297 | 0.2297 |
+| strobe pulse width (ps) | 208.3 | 317.5 |
+| clock-to-Q, largest of four cases (ps) | 89.98 | 163.99 |
 
 The wiring capacitance of each pair's two nets is listed below, as printed by the pairs bench in the same
 CI run. Each figure sums every capacitor on the net, coupling to the other net of the pair included.
