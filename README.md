@@ -125,6 +125,11 @@ at 0.4 ps (5.4 and 1.0 CPU minutes fewer than in the CI run of commit 1f7b023).
 | detector | clkq | 4 | 6.4 |
 | all | | | 148.2 |
 
+The CI run of commit cb28e43, which changes only documents and a comment after cd97231, gave the same
+rows and passed in 29.8 minutes and 169.4 CPU minutes (166.4 in the benches), with nothing else running.
+The CPU time of identical runs varies by about a tenth on this machine, so the plan's 150 CPU minutes
+for the sign-off is held only in the first run, and it stands in `signoff/pending`.
+
 Power is 162.61 mW at tt, within the 175 mW budget that leaves room for the offset trim and the drawn
 top's wiring, with the logic's 7.20 mW taken from the activity of a gate-level simulation. The largest Vce
 is 1.4374 V (ff_cold) over the whole run and 1.4115 V at the crossed corners, within the plan's 1.45 V.
