@@ -103,8 +103,8 @@ def walk_figures(thresholds, delays):
 
 def search_delay(found):
     """A's follower delay in the last cycle, mean of the two runs that bracket a threshold."""
-    return sum(follower_delay(run.time, run.waves["v(a)"], run.waves[FOLLOWER], run.edges_a[-1],
-                              run.period, name="A follower")
+    return sum(follower_delay(run.time, run.waves[FOLLOWER], run.edges_a[-1], run.period,
+                              name="A follower")
                for run in (found.low, found.high)) / 2
 
 

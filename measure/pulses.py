@@ -107,13 +107,12 @@ def decision_instant(clocks, middle, edges_a, edges_b, threshold):
                        f"B {moved_b:.4g} s), so the pulse marks neither")
 
 
-def follower_delay(time, pad, output, edge, period, name="follower"):
+def follower_delay(time, output, edge, period, name="follower"):
     """Rising 50 % crossing of a follower's output after its pad's own, at edge (s).
 
     The output's 50 % level lies midway between its settled low, an edge time before
     the pad's crossing, and its settled high, an edge time before the falling edge.
     """
-    time, pad = _check(time, pad, f"{name} pad")
     time, output = _check(time, output, f"{name} output")
     low_at, high_at = edge - EDGE_TIME, edge + period / 2 - EDGE_TIME
     if time[0] > low_at or time[-1] < high_at:

@@ -176,21 +176,21 @@ def test_instant_with_both_edges_moving_fails():
 # ------------------------------------------------------------------------------
 
 def follower_cycle(delay, swing=0.4, drop=0.9, edge=1.0e-9, period=1.0e-9):
-    """Pad and follower output of one cycle, the output a pure delay and a drop behind."""
+    """Follower output of one cycle, a pure delay and a drop behind its pad."""
     time = np.arange(0.0, 2.2e-9, 0.1 * PS)
 
     def clock(at):
         rise = np.clip((time - at) / (100 * PS) + 0.5, 0.0, 1.0)
         fall = np.clip((time - at - period / 2) / (100 * PS) + 0.5, 0.0, 1.0)
         return 2.8 - swing / 2 + swing * (rise - fall)
-    return time, clock(edge), clock(edge + delay) - drop, edge, period
+    return time, clock(edge + delay) - drop, edge, period
 
 
 @pytest.mark.parametrize("delay", [3 * PS, 7.5 * PS])
 @pytest.mark.parametrize("swing", [0.2, 0.8])
 def test_follower_delay_of_a_known_lag(delay, swing):
-    time, pad, output, edge, period = follower_cycle(delay, swing)
-    found = follower_delay(time, pad, output, edge, period)
+    time, output, edge, period = follower_cycle(delay, swing)
+    found = follower_delay(time, output, edge, period)
     assert found == pytest.approx(delay, abs=0.02 * PS)
 
 
@@ -202,13 +202,13 @@ def test_follower_delays_of_unequal_swings_keep_their_order():
 
 
 def test_follower_that_falls_fails():
-    time, pad, output, edge, period = follower_cycle(3 * PS)
+    time, output, edge, period = follower_cycle(3 * PS)
     with pytest.raises(MeasureError, match="does not rise"):
-        follower_delay(time, pad, 5.0 - output, edge, period)
+        follower_delay(time, 5.0 - output, edge, period)
 
 
 def test_follower_cut_short_fails():
-    time, pad, output, edge, period = follower_cycle(3 * PS)
+    time, output, edge, period = follower_cycle(3 * PS)
     keep = time < edge + 200 * PS
     with pytest.raises(MeasureError, match="covers"):
-        follower_delay(time[keep], pad[keep], output[keep], edge, period)
+        follower_delay(time[keep], output[keep], edge, period)
