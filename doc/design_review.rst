@@ -211,6 +211,12 @@ the design as built, and each that held is kept as a case of this project.
      - threshold_error_ps is taken against the extracted detector's threshold at the same corner, with
        the extracted wiring loads in the model's block parameters.
      - the model and the drawn detector (pending)
+   * - 5
+     - The documents gave RF as 1.0101 GHz, allowed edges under 100 ps, omitted IBIAS with VCC on, and
+       understated the threshold shift of unequal swings.
+     - medium (count, vce_max)
+     - corrected; the count is specified at one swing.
+     - signoff/pending (unequal-swings)
 
 3 Findings of the first-cut review
 ==================================

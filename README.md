@@ -2,7 +2,7 @@
 
 This is hard IP for the timing-calibration chip of an LSI tester's pin electronics. It measures the
 interval between a marker clock S1 and a driver output S2 (1.00 GHz) by the digital vernier method,
-against a reference RF at 1.0101 GHz, so each RF cycle steps the phase by 9.90 ps. Three in-phase skew
+against a reference RF at 1.0100 GHz, so each RF cycle steps the phase by 9.90 ps. Three in-phase skew
 detectors in npn13G2 current-mode logic turn the skew into a held voltage during the input slew and
 capture it in a strobed master-slave latch, so no decision rests on flip-flop metastability. The beat
 logic, in SystemVerilog, counts RF cycles from the in-phase transition of D2 to that of D1.
@@ -26,9 +26,12 @@ logic, in SystemVerilog, counts RF cycles from the in-phase transition of D2 to 
 ## 2 Ports
 
 The top cell `vernier` (cells/vernier.spice) and the logic (logic/) have the ports below. Clocks are
-driven through 50 ohm with edges of 100 ps or less. The permitted input range is VCC-0.9 V to VCC-0.1 V
-while VCC is applied, which holds an 800 mV swing about VTH. An open input is held at VMID = VCC-0.75 V
-by 20 kohm, below VTH, so it reads low and an open RF stops CLK at a rail.
+driven through 50 ohm with 100 ps edges, alike on S1, S2 and RF. An edge on S1 or S2 faster than RF's
+moves that detector's threshold and can put the count more than one count out. The permitted input
+range is VCC-0.9 V to VCC-0.1 V while VCC is applied, which holds an 800 mV swing about VTH. An open
+input is held at VMID = VCC-0.75 V by 20 kohm, below VTH, so it reads low and an open RF stops CLK at a
+rail. IBIAS must flow whenever VCC is applied. With VCC on and no IBIAS, the bias follower's
+collector-emitter voltage exceeds the specification's 1.5 V.
 
 | Port | Direction | Level | Function |
 |------|-----------|-------|----------|
@@ -135,16 +138,20 @@ top's wiring, with the logic's 7.20 mW taken from the activity of a gate-level s
 is 1.4374 V (ff_cold) over the whole run and 1.4115 V at the crossed corners, within the plan's 1.45 V.
 The decision instant lies within 0.84 ps of the window's middle at every corner, the A path's own term
 within 0.98 ps and each input's walk from 200 to 800 mV within 2.92 ps, so the stretch row
-amplitude_walk is met (3.81 ps at most).
+amplitude_walk is met (3.81 ps at most) with one input from 200 to 800 mV and the other at 400 mV; with
+one at 200 mV and the other at 800 mV it is missed.
 
-With S1 at 800 mV and S2 at 200 mV the whole circuit counts 200 ps right at ss_hot, a row of this
-project. Outside CI, `make unequal` counted the same pairing at tt one short (N = 19, -1.202 count) and
-the reverse pairing at tt and ss_hot one long (N = 21, +0.798 count). Each detector's threshold drops by
-0.6 to 3.8 ps whenever its inputs swing unequally, a term that the decision instant does not take out
-and whose cause is only partly known (datasheet section 5). It stands in `signoff/pending` with the
-plan's forward-Vbc rules (0.4192 V during edges against 0.4 V, 0.3510 V static against 0.3 V), and with
-the parts of the plan not built yet: the drawn front end, the offset trim, and the logic's closure and
-modes. doc/crossed_corners.md has the corners that no locked corner holds.
+The count is specified with one swing on S1, S2 and RF, and with all three at 400 mV the whole circuit
+holds it at every corner (rows count_typical and count_corners). Unequal swings move a detector's
+threshold far more than one input's swing alone does. With one input at 200 mV and the other at 800 mV
+the threshold moves by more than 10 ps, and unequal swings of S1 and S2 put the count beyond +-1 at every
+corner at some RF phase. With RF at 400 mV and the whole bench's one RF phase, S1 at 800 mV and S2 at
+200 mV count 200 ps right at ss_hot, a row of this project, and `make unequal` counted the same pairing
+at tt one short (N = 19, -1.202 count) and the reverse pairing at tt and ss_hot one long (N = 21, +0.798
+count). The miss stands in `signoff/pending` with the plan's forward-Vbc rules (0.4192 V during edges
+against 0.4 V, 0.3510 V static against 0.3 V), and with the parts of the plan not built yet: the drawn
+front end, the offset trim, and the logic's closure and modes. doc/crossed_corners.md has the corners
+that no locked corner holds.
 
 ## 4 Layout
 

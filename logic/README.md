@@ -4,7 +4,7 @@
 
 `vernier_logic` counts CLK cycles from the in-phase fall of D2 to the next in-phase fall of D1. CLK is RF, so one
 count is one vernier step of 9.90 ps and N (0 to 100) is the interval from S1 to S2 modulo 1 ns. Every register
-is clocked on the rising edge of CLK at 1.0101 GHz.
+is clocked on the rising edge of CLK at 1.0100 GHz.
 
 D1 and D2 change in the middle of the CLK period and are sampled by one register each. Each beat has its own
 trigger (`beat_trigger`). A fall is accepted only after K consecutive high samples, and an accepted fall blocks
