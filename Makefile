@@ -13,7 +13,7 @@ TOP_LINE := xv S1 S2 RF VTH IB D1 D2 D3 CLK VCC VDDL 0 vernier
 BENCHES  := threshold span clkq walk speed levels whole
 CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: all logic layout picture plots model-params demo crossed test pytest logic-test signoff unequal $(BENCHES)
+.PHONY: all logic layout latchup picture plots model-params demo crossed test pytest logic-test signoff unequal $(BENCHES)
 
 all: logic layout build/extracted/detector_merged.spice build/benches/vce.save build/benches/vce_drawn.save
 
@@ -41,6 +41,11 @@ build/layout/detector.gds: layout/detector.py
 build/extracted/detector_merged.spice: build/layout/detector.gds layout/merge.py layout/extract.toml $(CELLS)
 	$(SIGNOFF) extract layout/extract.toml detector
 	$(PYTHON) layout/merge.py build/extracted/detector.spice $@
+
+# every part of n+ active within 20 um of a substrate tie (LU.b), which the kit's deck checks only
+# for each active region as a whole
+latchup: build/layout/detector.gds
+	$(PYTHON_EXE) layout/latchup.py $<
 
 picture: build/layout/detector.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/detector_layout.png
@@ -105,7 +110,7 @@ $(BENCHES): all
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest logic-test signoff
+test: pytest logic-test latchup signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

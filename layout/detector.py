@@ -174,10 +174,11 @@ class Drawing:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in values.items()})
         return self.cells[key]
 
-    def transistor(self, key, dummy=False):
-        """A transistor whose gates are joined by a contacted poly bar below, and sources and drains by Metal2 bars."""
+    def transistor(self, key, dummy=False, tied=False):
+        """A transistor whose gates are joined by a contacted poly bar below, and sources and drains by Metal2 bars;
+        tied, it has a substrate tie along its sources' side, joined to the wire of its middle source pin."""
         model, w, l, ng = TRANSISTOR[key]
-        name = f"{model}_{w:g}_{l:g}_{ng}".replace(".", "p") + "_dummy" * dummy
+        name = f"{model}_{w:g}_{l:g}_{ng}".replace(".", "p") + "_dummy" * dummy + "_tied" * tied
         if name in self.cells:
             return self.cells[name]
         cell = self.cells[name] = self.layout.create_cell(name)
@@ -226,7 +227,16 @@ class Drawing:
         if model.startswith("pmos"):
             self.box(cell, "psd", -1.2, -0.74, width + 1.2, finger + 0.4)
             self.box(cell, "nwell", -1.3, -0.9, width + 1.3, finger + 0.7)
-        cell.pins, cell.extent = pins, pya.DBox(-1.3, -0.9, width + 1.3, finger + 0.7)
+        top = finger + 0.7
+        if tied:
+            # 1 um of tie, TIE_GAP beyond the thick oxide, and two cuts up to the middle source's Metal2 wire
+            bottom = top + TIE_GAP
+            strip = self.pcell("ptap1", w=f"{snap(width):g}u", l="1u")
+            cell.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(pya.DVector(0, snap(bottom)))))
+            for y in (bottom + 0.295, bottom + 0.705):
+                self.box(cell, "via1", width / 2 - 0.095, y - 0.095, width / 2 + 0.095, y + 0.095)
+            top = bottom + 1.1
+        cell.pins, cell.extent = pins, pya.DBox(-1.3, -0.9, width + 1.3, top)
         return cell
 
     def resistor(self, key):
@@ -503,6 +513,31 @@ class Detector(Drawing):
         if thick:
             self.box(self.block(block), "tgo", area.left, area.bottom, area.right, area.top)
 
+    def substrate_ties(self, net="VEE", every=10.0):
+        """A substrate tie under every lane of net, across the rows' span, joined to the lane about every
+        10 um where no Metal2 wire passes. Every row of n-channel transistors borders a channel with a VEE
+        lane, which keeps each part of their active within 20 um of a tie (LU.b)."""
+        left, right = self.span
+        pad = 0.5                 # half the Metal2 landing of two by two cuts, and its 0.25 um clearance
+        for channel in self.channels:
+            for lane, (width, nets) in enumerate(channel.lanes):
+                if net not in nets:
+                    continue
+                y = channel.centres[lane]
+                # 1 um of active under the lane, centred, within even the narrowest VEE lane
+                strip = self.pcell("ptap1", w=f"{snap(right - left):g}u", l="1u")
+                self.top.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(snap(left), snap(y - 0.5))))
+                taken = [box.enlarged(0.25, 0.25) for layer, box, _ in self.wires if layer == "m2"]
+                last = -1e9
+                x = left + 1.0
+                while x < right - 1.0:
+                    spot = pya.DBox(x - pad, y - pad, x + pad, y + pad)
+                    if x - last >= every and not any(box.overlaps(spot) for box in taken):
+                        self.vias(self.top, x, y, 1, 3, 2, 2, pads=False)
+                        channel.used[lane, net].append((x - pad, x + pad))
+                        last = x
+                    x += 0.5
+
     def labels(self, ports):
         """Each port's name on the first lane segment of its net."""
         for net in ports:
@@ -576,7 +611,8 @@ def lvc_band(drawing):
     resistor(drawing, resistors, "lvc", "lvc.collector", -4.0, ("ca", 1.0), ("VCC", 1.0))
     resistor(drawing, resistors, "lvc", "lvc.collector", 4.0, ("cb", 1.0), ("VCC", 1.0))
     resistor(drawing, resistors, "strobe", "strobe.collector", 6.5, ("cv", 0.6), ("VCC", 0.6))
-    bleed, cap = drawing.transistor("lvc.bleed"), drawing.capacitor("lvc.decoupling")
+    # the bleeds sit at the foot of this tall row, far from the ties of the channels, and carry their own
+    bleed, cap = drawing.transistor("lvc.bleed", tied=True), drawing.capacitor("lvc.decoupling")
     resistors.add("lvc", bleed, -10.3, {"D0": ("ca", 0.6), "G0": "VBN", "S1": ("VEE", 0.6)}, mirror=True)
     resistors.add("lvc", bleed, 10.3, {"D0": ("cb", 0.6), "G0": "VBN", "S1": ("VEE", 0.6)})
     resistors.add("lvc", cap, -37.0, {"top": ("ca", 1.0), "bottom": ("VCC", 1.0)}, mirror=True, flip=True)
@@ -852,6 +888,7 @@ def draw(path):
     for well in drawing.wells:
         drawing.well(*well)
     drawing.trunks(TRUNKS)
+    drawing.substrate_ties()
     drawing.check_nets()
     drawing.lanes()
     drawing.labels(PORTS)

@@ -168,8 +168,13 @@ four strobe followers sit right of it, next to the strobe gates that drive them.
 where the two nets of a pair leave on opposite sides, their lanes overlap and run the same length. Magic
 extracts capacitance only, and `layout/merge.py` merges the MOS fingers of that netlist, which every
 detector bench and the whole bench simulate. The pairs bench holds each pair's wiring within 1 fF and AL
-against BL within 2 fF (datasheet section 9). The other cells (bias, rfclk and the clock converter) stay
-schematics.
+against BL within 2 fF (datasheet section 9). A substrate tie runs under every VEE lane, joined to it
+about every 10 um, and the LVC bleeds, at the foot of the tallest row, carry ties of their own, so that
+every part of n+ active lies within 20 um of a tie (the kit's rule LU.b). The kit's KLayout deck, which
+the sign-off runs, flags an n+ active region only where none of it is within reach, so
+`layout/latchup.py` (`make latchup`, part of `make test`) measures every part, and fails above 20 um;
+it gives the largest distance in datasheet section 9. The other cells (bias, rfclk and the clock
+converter) stay schematics.
 
 ![drawn detector](doc/detector_layout.png)
 
@@ -179,8 +184,8 @@ schematics.
 that N stands for, POL and ERR, with the rows of the whole bench. `make` alone builds the d_cosim library
 of the logic, the logic's power estimate, the drawn detector and its extracted netlist from source.
 
-`make test` runs the Python tests, the logic testbench and the sign-off of every configuration in
-`signoff/`, and prints `signoff/pending`. One bench at the typical corner runs with `make threshold` (also
+`make test` runs the Python tests, the logic testbench, the latch-up check of the drawn detector and the
+sign-off of every configuration in `signoff/`, and prints `signoff/pending`. One bench at the typical corner runs with `make threshold` (also
 `span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make crossed` runs the clkq, levels and whole
 benches at the crossed corners of `benches/crossed.toml` (doc/crossed_corners.md), and `make unequal`
 runs the whole circuit with S1 at 800 mV and S2 at 200 mV at tt, and the reverse at tt and ss_hot. Both
@@ -193,8 +198,8 @@ from the model bench at tt. Both run outside CI, and each names its commit in wh
 
 ## 6 Tools
 
-The project needs the tools below. CI installs make, patch, numpy and pytest, and checks that the others
-are on the path.
+The project needs the tools below. CI installs make, patch, numpy, pytest and KLayout's Python module,
+and checks that the others are on the path.
 
 | Tool | Use |
 |------|-----|
@@ -203,7 +208,7 @@ are on the path.
 | Icarus Verilog | the logic testbenches, the reset test, the model's sweep and the gate-level run behind the logic's power |
 | Yosys with read_slang, OpenSTA | the logic's power estimate, from the activity of the gate-level run |
 | OpenROAD flow scripts in `$FLOW_HOME` | place and route of the logic (logic/flow/) |
-| KLayout's Python module in `$PYTHON_EXE` | the detector's layout and its picture |
+| KLayout's Python module in `$PYTHON_EXE` and Python 3 | the detector's layout, its picture and its latch-up check |
 | Magic and netgen | extraction and LVS through `signoff` |
 | Python 3 with numpy and pytest | measurement code and its tests |
 | matplotlib | the datasheet's curves (`make plots`, outside CI) |
@@ -212,7 +217,8 @@ are on the path.
 
 `signoff` judges every figure against the locked limits in `signoff/vernier.limits.toml` and
 `signoff/detector.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
-in SIGNOFF OPEN has every failing item on the list in `signoff/pending`.
+in SIGNOFF OPEN has every failing item on the list in `signoff/pending`. Its DRC runs the kit's KLayout
+deck, which checks LU.b for each n+ active region as a whole; `make latchup` checks every part of it.
 
 ## 7 Documents
 

@@ -270,3 +270,12 @@ b_tail_as_bleed stopped while the kit's PCell library loaded, on a missing
 temporary folder and deletes it after loading, and the sign-off builds the two layout faults at the same
 time, so one build deleted the other's file. `layout/detector.py` now loads the library from a
 temporary folder of its own, and three drawings started together gave the same layout.
+
+## 25 n+ active out of reach of a substrate tie
+
+The substrate ties were 1 um squares at the ends of the tail rows, besides the npn13G2 rings. The long
+tails (up to 24 fingers, 57 um wide), the converter's current sinks and the LVC bleeds, at the foot of
+the tallest row, had 14 parts of n+ active more than 20 um from any tie (LU.b; `layout/latchup.py` on
+the drawing of commit 2a9015a). The sign-off's DRC passed, because the kit's deck flags an active
+region only where none of it is within reach. A tie now runs under every VEE lane and along each
+bleed's sources, and `make latchup` measures every part.
