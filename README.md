@@ -128,6 +128,9 @@ at 0.4 ps (5.4 and 1.0 CPU minutes fewer than in the CI run of commit 1f7b023).
 | detector | clkq | 4 | 6.4 |
 | all | | | 148.2 |
 
+The latch-up check of the drawn detector (`make latchup`) took 2.8 CPU seconds on commit f5ce947 and its
+tests 2.1, outside the benches; no saving elsewhere pays for them yet.
+
 The CI run of commit cb28e43, which changes only documents and a comment after cd97231, gave the same
 rows and passed in 29.8 minutes and 169.4 CPU minutes (166.4 in the benches), with nothing else running.
 The CPU time of identical runs varies by about a tenth on this machine, so the plan's 150 CPU minutes

@@ -331,15 +331,23 @@ The drawn detector's figures are listed below.
 | Figure | Value |
 |--------|-------|
 | area | 115,660 um2 |
-| wiring capacitance, extracted | 2,748 fF |
+| wiring capacitance, extracted | 2,760 fF |
 | DRC errors | 0 |
 | LVS | match |
+| largest distance from n+ active to a substrate tie, drawn (LU.b: at most 20 um) | 12.03 um |
 
-Area, DRC and LVS come from the CI run of commit cd97231, and the wiring capacitance from its extracted
-netlist. The schematic and the extracted detector compare at tt as below. The extracted column comes from
-the same CI run, the schematic one from `signoff sim signoff/vernier.toml walk clkq span --corner tt
---schematic` on commit cd97231 and from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0
---schematic` on commit 1f7b023, whose cells are those of cd97231. The wiring slows the strobe path and the data path alike, so
+Area, DRC, LVS and the wiring capacitance come from `signoff run signoff/detector.toml --only
+drc,lvs,pex` on commit f5ce947, and the distance to a tie from `make latchup` on the same commit. A
+substrate tie runs under every VEE lane, joined to it about every 10 um, and along each LVC bleed's
+sources. The kit's DRC deck checks LU.b for each n+ active region as a whole; `make latchup` checks
+every part of it.
+
+The schematic and the extracted detector compare at tt as below. The extracted column comes from the CI
+run of commit cd97231, and `signoff sim signoff/vernier.toml walk clkq span threshold --corner tt
+--samples 0` on commit f5ce947, whose drawing adds the substrate ties, gave each of its figures again. The
+schematic column comes from `signoff sim signoff/vernier.toml walk clkq span --corner tt --schematic` on
+commit cd97231 and from `signoff sim signoff/vernier.toml threshold --corner tt --samples 0 --schematic`
+on commit 1f7b023, whose cells are those of cd97231. The wiring slows the strobe path and the data path alike, so
 the decision instant stays within 1 ps of the window's middle in both, while the clock-to-Q and the
 strobe pulse grow.
 
@@ -355,27 +363,28 @@ strobe pulse grow.
 | strobe pulse width (ps) | 208.3 | 317.5 |
 | clock-to-Q, largest of four cases (ps) | 89.98 | 163.99 |
 
-The wiring capacitance of each pair's two nets is listed below, as printed by the pairs bench in the same
-CI run. Each figure sums every capacitor on the net, coupling to the other net of the pair included.
+The wiring capacitance of each pair's two nets is listed below, as printed by `signoff sim
+signoff/vernier.toml pairs --corner tt` on commit f5ce947. Each figure sums every capacitor on the net,
+coupling to the other net of the pair included.
 
 | Pair | P (fF) | N (fF) | P - N (fF) |
 |------|--------|--------|------------|
-| STP, STN | 19.52 | 18.82 | +0.70 |
-| SKP, SKN | 20.14 | 19.48 | +0.66 |
-| g1p, g1n | 36.05 | 35.26 | +0.79 |
-| g2p, g2n | 20.27 | 20.21 | +0.06 |
+| STP, STN | 19.53 | 18.83 | +0.70 |
+| SKP, SKN | 20.14 | 19.49 | +0.66 |
+| g1p, g1n | 36.06 | 35.26 | +0.79 |
+| g2p, g2n | 20.27 | 20.22 | +0.05 |
 | ckpl, ckpn | 13.52 | 13.48 | +0.04 |
-| QP, QN | 17.19 | 16.64 | +0.55 |
+| QP, QN | 17.19 | 16.65 | +0.54 |
 | sp, sn | 29.37 | 29.49 | -0.12 |
 | d1p, d1n | 26.54 | 27.10 | -0.56 |
 | d2p, d2n | 14.45 | 14.85 | -0.40 |
 | d3p, d3n | 11.54 | 10.94 | +0.60 |
 | d4p, d4n | 19.54 | 19.65 | -0.11 |
-| lp, ln | 29.96 | 29.33 | +0.63 |
+| lp, ln | 29.97 | 29.34 | +0.63 |
 | kp, kn | 43.54 | 43.66 | -0.12 |
 | mp, mn | 18.25 | 18.67 | -0.42 |
 | skpl, skpn | 16.15 | 16.18 | -0.03 |
-| AL, BL | 49.77 | 48.43 | +1.34 |
+| AL, BL | 49.78 | 48.44 | +1.34 |
 
 The rows pair_imbalance (at most 1 fF over the first fifteen pairs) and al_bl_imbalance (at most 2 fF)
 hold these figures. The strobe, clock and gain2 nets also carry less wiring than in the drawing of
