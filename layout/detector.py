@@ -516,9 +516,10 @@ class Detector(Drawing):
     def substrate_ties(self, net="VEE", every=10.0):
         """A substrate tie under every lane of net, across the rows' span, joined to the lane about every
         10 um where no Metal2 wire passes. Every row of n-channel transistors borders a channel with a VEE
-        lane, which keeps each part of their active within 20 um of a tie (LU.b)."""
+        lane, which keeps their active within 20 um of a tie (LU.b), but for the LVC bleeds."""
         left, right = self.span
-        pad = 0.5                 # half the Metal2 landing of two by two cuts, and its 0.25 um clearance
+        pad = 0.5                 # half the spot for the 0.7 um Metal2 landing of two by two cuts
+        taken = [box.enlarged(0.25, 0.25) for layer, box, _ in self.wires if layer == "m2"]
         for channel in self.channels:
             for lane, (width, nets) in enumerate(channel.lanes):
                 if net not in nets:
@@ -527,7 +528,6 @@ class Detector(Drawing):
                 # 1 um of active under the lane, centred, within even the narrowest VEE lane
                 strip = self.pcell("ptap1", w=f"{snap(right - left):g}u", l="1u")
                 self.top.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(snap(left), snap(y - 0.5))))
-                taken = [box.enlarged(0.25, 0.25) for layer, box, _ in self.wires if layer == "m2"]
                 last = -1e9
                 x = left + 1.0
                 while x < right - 1.0:

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# latchup.py    Distance from each part of n+ active to a substrate tie (LU.b)
+# latchup.py    Distance from n+ active to the nearest substrate tie
 # ------------------------------------------------------------------------------
-"""The kit's rule LU.b: no part of N+Activ in the p-substrate lies more than 20 um from a substrate tie
-(pSD Activ in the p-substrate). The kit's KLayout deck flags an active region only where none of it is
-within reach, so a long transistor with a tie at one end passes there. This measures every part.
+"""usage: latchup.py LAYOUT.gds [CELL]
 
-    latchup.py LAYOUT.gds [CELL]
-
-prints the largest distance, within 0.05 um, with the place of the farthest part, or, where parts lie
-over 20 um away, each of them, and then exits 1.
+LU.b allows no part of n+ active in the substrate more than 20 um from a substrate tie. The kit's deck
+flags an active region only where none of it is within reach, so this measures every part.
 """
 import math
 import sys

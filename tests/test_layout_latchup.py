@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_layout_latchup.py    Distance from each part of n+ active to a substrate tie
+# test_layout_latchup.py    Latch-up check of the drawn detector
 # ------------------------------------------------------------------------------
 import os
 import shutil

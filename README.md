@@ -129,7 +129,7 @@ at 0.4 ps (5.4 and 1.0 CPU minutes fewer than in the CI run of commit 1f7b023).
 | all | | | 148.2 |
 
 The latch-up check of the drawn detector (`make latchup`) took 2.8 CPU seconds on commit f5ce947 and its
-tests 2.1, outside the benches; no saving elsewhere pays for them yet.
+tests 2.1, outside the benches. No saving elsewhere pays for them yet.
 
 The CI run of commit cb28e43, which changes only documents and a comment after cd97231, gave the same
 rows and passed in 29.8 minutes and 169.4 CPU minutes (166.4 in the benches), with nothing else running.
@@ -175,9 +175,9 @@ against BL within 2 fF (datasheet section 9). A substrate tie runs under every V
 about every 10 um, and the LVC bleeds, at the foot of the tallest row, carry ties of their own, so that
 every part of n+ active lies within 20 um of a tie (the kit's rule LU.b). The kit's KLayout deck, which
 the sign-off runs, flags an n+ active region only where none of it is within reach, so
-`layout/latchup.py` (`make latchup`, part of `make test`) measures every part, and fails above 20 um;
-it gives the largest distance in datasheet section 9. The other cells (bias, rfclk and the clock
-converter) stay schematics.
+`layout/latchup.py` (`make latchup`, part of `make test`) measures every part and fails above 20 um.
+Datasheet section 9 gives the largest distance. The other cells (bias, rfclk and the clock converter)
+stay schematics.
 
 ![drawn detector](doc/detector_layout.png)
 
@@ -188,8 +188,8 @@ that N stands for, POL and ERR, with the rows of the whole bench. `make` alone b
 of the logic, the logic's power estimate, the drawn detector and its extracted netlist from source.
 
 `make test` runs the Python tests, the logic testbench, the latch-up check of the drawn detector and the
-sign-off of every configuration in `signoff/`, and prints `signoff/pending`. One bench at the typical corner runs with `make threshold` (also
-`span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make crossed` runs the clkq, levels and whole
+sign-off of every configuration in `signoff/`, and prints `signoff/pending`. One bench at the typical
+corner runs with `make threshold` (also `span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make crossed` runs the clkq, levels and whole
 benches at the crossed corners of `benches/crossed.toml` (doc/crossed_corners.md), and `make unequal`
 runs the whole circuit with S1 at 800 mV and S2 at 200 mV at tt, and the reverse at tt and ss_hot. Both
 run outside CI. `make picture` redraws `doc/detector_layout.png`, and `python3 doc/cpu.py
@@ -221,7 +221,7 @@ and checks that the others are on the path.
 `signoff` judges every figure against the locked limits in `signoff/vernier.limits.toml` and
 `signoff/detector.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
 in SIGNOFF OPEN has every failing item on the list in `signoff/pending`. Its DRC runs the kit's KLayout
-deck, which checks LU.b for each n+ active region as a whole; `make latchup` checks every part of it.
+deck, which checks LU.b for each n+ active region as a whole, so `make latchup` checks every part of it.
 
 ## 7 Documents
 

@@ -339,7 +339,7 @@ The drawn detector's figures are listed below.
 Area, DRC, LVS and the wiring capacitance come from `signoff run signoff/detector.toml --only
 drc,lvs,pex` on commit f5ce947, and the distance to a tie from `make latchup` on the same commit. A
 substrate tie runs under every VEE lane, joined to it about every 10 um, and along each LVC bleed's
-sources. The kit's DRC deck checks LU.b for each n+ active region as a whole; `make latchup` checks
+sources. The kit's DRC deck checks LU.b for each n+ active region as a whole, so `make latchup` checks
 every part of it.
 
 The schematic and the extracted detector compare at tt as below. The extracted column comes from the CI
