@@ -102,6 +102,12 @@ drawn detector), qn_link_column (pair_imbalance), err_not_reset (logic_reset) an
 CPU minutes (148.7 user, 2.0 system), with `make crossed` running at low priority beside it. Its longest
 whole run took 431 CPU seconds (tt, 500 ps).
 
+The CI run of commit 4ae34ab, whose drawn detector adds the substrate ties of section 4, reached the same
+verdicts and caught the same planted faults. Its rows differ from the table only in clock_to_q (212.39 ps
+at ss_hot), decision_instant (-0.8388 to 0.791 ps), a_path (-0.9789 to -0.1402 ps) and the least Vce of
+vce_max and vce_margin (1.3211 V). It took 20.1 minutes on 8 cores and 112.3 CPU minutes in the benches,
+with nothing else running.
+
 Each bench printed the CPU time below in that run (`python3 doc/cpu.py`), for itself and its simulators.
 A planted fault reruns its row's bench on a copy at every corner. The whole run with unequal swings (5.7
 CPU minutes) is paid for by the mismatch samples and the speed bench, whose threshold searches now stop

@@ -103,6 +103,12 @@ typical Liberty, from the switching activity of a gate-level simulation of one 2
 Icarus (6.89 mW at OpenSTA's default activity), because the logic runs in d_cosim and draws no supply
 current there.
 
+The CI run of commit 4ae34ab, whose drawn detector adds the substrate ties of section 9, reached the same
+verdicts. Its rows differ from the tables below only in clock_to_q (212.39 ps at ss_hot, in both
+sign-offs), decision_instant (-0.8388 to 0.791 ps), a_path (-0.9789 to -0.1402 ps) and the least Vce of
+vce_max and vce_margin (1.3211 V). Fourteen figures of the tables at each corner and of the model's
+parameters (section 10) differ by one unit in their last digit.
+
 The sign-off of the front end held the rows of the specification and of the project as below. The only
 row missed is slack_slow, which stands open in `signoff/pending`. The stretch row amplitude_walk is met
 with one input from 200 to 800 mV and the other at 400 mV; with one at 200 mV and the other at 800 mV it
