@@ -233,8 +233,7 @@ class Drawing:
             bottom = top + TIE_GAP
             strip = self.pcell("ptap1", w=f"{snap(width):g}u", l="1u")
             cell.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(pya.DVector(0, snap(bottom)))))
-            for y in (bottom + 0.295, bottom + 0.705):
-                self.box(cell, "via1", width / 2 - 0.095, y - 0.095, width / 2 + 0.095, y + 0.095)
+            self.vias(cell, width / 2, bottom + 0.5, 1, 2, 1, 2, pads=False)
             top = bottom + 1.1
         cell.pins, cell.extent = pins, pya.DBox(-1.3, -0.9, width + 1.3, top)
         return cell
@@ -520,13 +519,13 @@ class Detector(Drawing):
         left, right = self.span
         pad = 0.5                 # half the spot for the 0.7 um Metal2 landing of two by two cuts
         taken = [box.enlarged(0.25, 0.25) for layer, box, _ in self.wires if layer == "m2"]
+        # 1 um of active under each lane, centred, within even the narrowest VEE lane
+        strip = self.pcell("ptap1", w=f"{snap(right - left):g}u", l="1u")
         for channel in self.channels:
             for lane, (width, nets) in enumerate(channel.lanes):
                 if net not in nets:
                     continue
                 y = channel.centres[lane]
-                # 1 um of active under the lane, centred, within even the narrowest VEE lane
-                strip = self.pcell("ptap1", w=f"{snap(right - left):g}u", l="1u")
                 self.top.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(snap(left), snap(y - 0.5))))
                 last = -1e9
                 x = left + 1.0

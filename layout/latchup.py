@@ -50,13 +50,15 @@ def largest(n_active, ties, dbu):
     """The largest distance, within STEP, from a part of n+ active to its nearest tie, where it is at most
     LIMIT, and the parts just short of it."""
     low, high = 0.0, LIMIT
+    farthest = beyond(n_active, ties, low, dbu)
     while high - low > STEP:
         middle = (low + high) / 2
-        if beyond(n_active, ties, middle, dbu).is_empty():
+        outside = beyond(n_active, ties, middle, dbu)
+        if outside.is_empty():
             high = middle
         else:
-            low = middle
-    return high, beyond(n_active, ties, low, dbu)
+            low, farthest = middle, outside
+    return high, farthest
 
 
 def main(argv):
