@@ -195,10 +195,10 @@ of the logic, the logic's power estimate, the drawn detector and its extracted n
 
 `make test` runs the Python tests, the logic testbench, the latch-up check of the drawn detector and the
 sign-off of every configuration in `signoff/`, and prints `signoff/pending`. One bench at the typical
-corner runs with `make threshold` (also `span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make crossed` runs the clkq, levels and whole
-benches at the crossed corners of `benches/crossed.toml` (doc/crossed_corners.md), and `make unequal`
-runs the whole circuit with S1 at 800 mV and S2 at 200 mV at tt, and the reverse at tt and ss_hot. Both
-run outside CI. `make picture` redraws `doc/detector_layout.png`, and `python3 doc/cpu.py
+corner runs with `make threshold` (also `span`, `clkq`, `walk`, `speed`, `levels`, `whole`). `make
+crossed` runs the clkq, levels and whole benches at the crossed corners of `benches/crossed.toml`
+(doc/crossed_corners.md), and `make unequal` runs the whole circuit with S1 at 800 mV and S2 at 200 mV
+at tt, and the reverse at tt and ss_hot. Both run outside CI. `make picture` redraws `doc/detector_layout.png`, and `python3 doc/cpu.py
 build/signoff/vernier build/signoff/detector` tabulates the CPU time that each bench took in a sign-off,
 from the line `# cpu N s` that every bench prints when it ends. `make plots` runs the curves and model
 benches at tt and draws the datasheet's curves (doc/decision.png, clock_to_q.png, count.png, inl.png), and
