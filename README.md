@@ -139,8 +139,10 @@ tests 2.1, outside the benches. No saving elsewhere pays for them yet.
 
 The CI run of commit cb28e43, which changes only documents and a comment after cd97231, gave the same
 rows and passed in 29.8 minutes and 169.4 CPU minutes (166.4 in the benches), with nothing else running.
-The CPU time of identical runs varies by about a tenth on this machine, so the plan's 150 CPU minutes
-for the sign-off is held only in the first run, and it stands in `signoff/pending`.
+The CI runs of commits 4ae34ab and 7b1444f, with nothing else running, took 112.3 and 114.2 CPU minutes
+in the benches. The CPU time of like runs varies by a tenth to a third on this machine, so the plan's
+150 CPU minutes for the sign-off is held in three of these four runs but not in that of cb28e43, and it
+stands in `signoff/pending`.
 
 Power is 162.61 mW at tt, within the 175 mW budget that leaves room for the offset trim and the drawn
 top's wiring, with the logic's 7.20 mW taken from the activity of a gate-level simulation. The largest Vce
